@@ -50,18 +50,28 @@ def test_device_check_catches_a_missized_device(extracted):
     assert extract.compare("\n".join(lines), nl.write("two")) != []
 
 
-# Open gap (issue 6), measured on the point-symmetric layout committed here (Magic extraction,
-# energy bench at 1 mV, which is now 1 mV beyond the trip point since the systematic offset is 0):
+@pytest.mark.parametrize("rid", ("energy", "noise", "offset", "strike_two"))
+def test_two_path_post_layout_row_passes(post, build_dir, rid):
+    """The signed-off comparator is the extracted two-path layout (the brief: it works when the
+    extracted two-path comparator still meets the table): every graded row at the CI corners."""
+    two = {**post, "variants": {"two": post["variants"]["two"]}}
+    out = check.rows(two, build_dir / "pl" / "layout")
+    r = [r for r in out["graded"] if r["id"] == rid][0]
+    assert r["status"] == "PASS", (r, out["notes"])
+
+
+# Open gap, measured on the point-symmetric layout committed here (Magic extraction, energy bench
+# at 1 mV, which is now 1 mV beyond the trip point since the systematic offset is 0):
 # ff/1.32 V/-55 C gives 146 fJ (two), 151 fJ (unhardened) and 167 fJ (four) against 150 fJ.  The
-# four-path variant carries four input-pair cells, so its drain, clock and CLKB wiring is longest.
-# The row runs every time and reports XPASS the day it passes.
+# four-path variant carries four input-pair cells, so its drain, clock and CLKB wiring is longest
+# (docs/layout.md).  The row runs every time and reports XPASS the day every variant passes.
 KNOWN_POST_LAYOUT_GAPS = {"energy"}
 
 
 @pytest.mark.parametrize("rid", [
     pytest.param(r, marks=pytest.mark.xfail(reason="open post-layout gap, see KNOWN_POST_LAYOUT_GAPS"))
     if r in KNOWN_POST_LAYOUT_GAPS else r for r in ("energy", "noise", "offset", "strike_two")])
-def test_post_layout_row_passes(post, build_dir, rid):
+def test_post_layout_row_passes_for_every_variant(post, build_dir, rid):
     out = check.rows(post, build_dir / "pl" / "layout")
     r = [r for r in out["graded"] if r["id"] == rid][0]
     assert r["status"] == "PASS", (r, out["notes"])
