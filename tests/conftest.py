@@ -19,3 +19,19 @@ def brief_text():
     if not BRIEF.exists():
         pytest.fail(f"the customer's brief is not beside the repo at ../shared/refs/brief.md")
     return BRIEF.read_text()
+
+
+@pytest.fixture(scope="session")
+def layouts(build_dir):
+    """The three variants' layouts, built once per session (the router tries several cluster
+    orders with a rip-up-and-reroute pass each, so a build takes a while): layout tests,
+    extraction and the post-layout benches all use these GDS files."""
+    from kusplit.layout import build
+    return {v: build(v, build_dir / "layout" / v, report=False) for v in ("unhardened", "two", "four")}
+
+
+@pytest.fixture(scope="session")
+def caps_inside_gds(build_dir):
+    """The planted fault: a tail capacitor of path 1 drawn beside that of path 0 (two-path)."""
+    from kusplit.layout import build
+    return build("two", build_dir / "layout_fault_caps", fault="caps_inside", report=False)

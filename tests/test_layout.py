@@ -21,8 +21,8 @@ NPATHS = {"unhardened": 1, "two": 2, "four": 4}
 
 
 @pytest.fixture(scope="session")
-def gds():
-    return {v: build(v, OUT / v, report=False) for v in VARIANTS}
+def gds(layouts):
+    return layouts
 
 
 def _info(path: Path) -> dict:
@@ -51,9 +51,8 @@ def test_separation_rule(gds, variant):
     assert all(d >= DEFAULT_SEP for d in dist.values())
 
 
-def test_fault_caps_inside_separation_fails(tmp_path):
-    g = build("two", tmp_path, fault="caps_inside", report=False)
-    ok, dist, _ = separation.check(str(g), DEFAULT_SEP, quiet=True)
+def test_fault_caps_inside_separation_fails(caps_inside_gds):
+    ok, dist, _ = separation.check(str(caps_inside_gds), DEFAULT_SEP, quiet=True)
     assert not ok
     assert dist[(0, 1)] < DEFAULT_SEP
 
@@ -245,9 +244,8 @@ def test_every_device_in_a_ring_and_one_path_per_ring(gds, variant):
     assert {k for o in owners for k in o} == set(range(NPATHS[variant]))
 
 
-def test_fault_caps_inside_shares_a_ring(tmp_path):
-    g = build("two", tmp_path, fault="caps_inside", report=False)
-    owners, _ = _rings_per_path(g)
+def test_fault_caps_inside_shares_a_ring(caps_inside_gds):
+    owners, _ = _rings_per_path(caps_inside_gds)
     assert any(len(o) > 1 for o in owners), owners
 
 

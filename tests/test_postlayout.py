@@ -8,7 +8,6 @@ strikes, transient noise for the graded two-path variant at typical and ss/1.08 
 
 import pytest
 
-from kusplit import layout
 from kusplit.circuit import netlist as nl
 from kusplit.signoff import extract, parasitics
 from kusplit.sim import campaign, check
@@ -18,11 +17,10 @@ VARIANTS = ("unhardened", "two", "four")
 
 
 @pytest.fixture(scope="session")
-def extracted(build_dir):
+def extracted(layouts, build_dir):
     out = {}
     for v in VARIANTS:
-        gds = layout.build(v, build_dir / "pl" / "layout" / v)
-        out[v] = extract.extract(gds, f"kusplit_{v}", build_dir / "pl" / "pex" / v).read_text()
+        out[v] = extract.extract(layouts[v], f"kusplit_{v}", build_dir / "pl" / "pex" / v).read_text()
     return out
 
 
@@ -55,16 +53,16 @@ def test_two_path_post_layout_row_passes(post, build_dir, rid):
     """The signed-off comparator is the extracted two-path layout (the brief: it works when the
     extracted two-path comparator still meets the table): every graded row at the CI corners."""
     two = {**post, "variants": {"two": post["variants"]["two"]}}
-    out = check.rows(two, build_dir / "pl" / "layout")
+    out = check.rows(two, build_dir / "layout")
     r = [r for r in out["graded"] if r["id"] == rid][0]
     assert r["status"] == "PASS", (r, out["notes"])
 
 
-# Open gap, measured on the point-symmetric layout committed here (Magic extraction, energy bench
-# at 1 mV, which is now 1 mV beyond the trip point since the systematic offset is 0):
-# ff/1.32 V/-55 C gives 146 fJ (two), 151 fJ (unhardened) and 167 fJ (four) against 150 fJ.  The
-# four-path variant carries four input-pair cells, so its drain, clock and CLKB wiring is longest
-# (docs/layout.md).  The row runs every time and reports XPASS the day every variant passes.
+# Open gap, measured on the layout committed here (Magic extraction, energy bench at 1 mV, 1 mV
+# beyond the trip point): ff/1.32 V/-55 C gives 139.6 fJ (two), 145.8 fJ (unhardened) and
+# 150.4 fJ (four) against 150 fJ.  The four-path variant carries four input-pair cells and four
+# tails, so its drain, clock and CLKB wiring is longest (docs/layout.md).  The row runs every time
+# and reports XPASS the day every variant passes.
 KNOWN_POST_LAYOUT_GAPS = {"energy"}
 
 
@@ -72,13 +70,13 @@ KNOWN_POST_LAYOUT_GAPS = {"energy"}
     pytest.param(r, marks=pytest.mark.xfail(reason="open post-layout gap, see KNOWN_POST_LAYOUT_GAPS"))
     if r in KNOWN_POST_LAYOUT_GAPS else r for r in ("energy", "noise", "offset", "strike_two")])
 def test_post_layout_row_passes_for_every_variant(post, build_dir, rid):
-    out = check.rows(post, build_dir / "pl" / "layout")
+    out = check.rows(post, build_dir / "layout")
     r = [r for r in out["graded"] if r["id"] == rid][0]
     assert r["status"] == "PASS", (r, out["notes"])
 
 
 def test_post_layout_area_row_passes(post, build_dir):
-    out = check.rows(post, build_dir / "pl" / "layout")
+    out = check.rows(post, build_dir / "layout")
     r = [r for r in out["graded"] if r["id"] == "area"][0]
     assert r["status"] == "PASS" and r["worst"] <= 400, r
 

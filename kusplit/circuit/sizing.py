@@ -34,7 +34,9 @@ SIZING = {
                 "fingers give an even finger count (ABBA) down to the quarter slice.", 0.75),
     "MRST": Size("drain reset PMOS (gate CLK)", kit.PMOS, 1.0, 0.13, False,
                  "Recharges the preamplifier drains in the half period at ss/1.08 V/125 C with "
-                 "large margin; small so its drain and Miller capacitance stay a minor part of Cp."),
+                 "large margin; small so its drain and Miller capacitance stay a minor part of Cp.  "
+                 "(0.6 um saves about 1.6 fJ on a fixed extracted layout, but the routing it led to "
+                 "cost more than that on the four-path layout: kept at 1 um.)"),
     "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 2.0, 0.13, True,
                "Wide enough that Vs follows the tail capacitor (switch resistance x C_tail << "
                "integration time); a quarter (0.5 um) is still above W_min."),
@@ -55,17 +57,28 @@ SIZING = {
                  "the extracted layout already adds about 8 fF of wiring per drain: at 2 um the "
                  "extracted two-path comparator measured 0.49 mV noise (.noise estimate, tt/1.32 V/125 C), "
                  "12 fJ less per comparison at ff/1.32 V/-55 C and a struck drain drop of 0.81 V instead "
-                 "of 0.59 V at ss/1.08 V/-55 C (less Cp for the surviving tail path to discharge).", 0.5),
+                 "of 0.59 V at ss/1.08 V/-55 C (less Cp for the surviving tail path to discharge).  1 um was tried after layout "
+                 "(5 fJ less at ff/1.32 V/-55 C) but the struck two-path output at ss/1.08 V/-55 C fell "
+                 "to 0.59 V (limit 0.81 V): the latch resolves too late.", 0.5),
     "MLP": Size("latch cross-coupled PMOS", kit.PMOS, 1.0, 0.13, False,
-                "Regeneration; in series with the latch input PMOS.", 0.5),
+                "Regeneration; in series with the latch input PMOS.  0.6 um would save 2.5 fJ but "
+                "the struck two-path output at ss/1.08 V/-55 C fell to 0.86 V (limit 0.81 V): kept.  "
+                "Fingers of 0.5 um, as the latch input PMOS it shares a PCell with.", 0.5),
     "MLN": Size("latch cross-coupled NMOS", kit.NMOS, 0.5, 0.13, False,
                 "Regeneration; sized for PMOS/NMOS strength balance of the latch inverters.", 0.25),
-    "MLEQ": Size("latch node equaliser NMOS between XP and XM (gate CLKB)", kit.NMOS, 0.5, 0.13, False,
+    "MLEQ": Size("latch node equaliser NMOS between XP and XM (gate CLKB)", kit.NMOS, 0.4, 0.13, False,
                  "XP/XM float during reset; the extracted layout kept the previous decision on them "
                  "and alternated its answers at +-2 mV.  Shorting them in reset removes the memory "
-                 "without a static current (a PMOS reset to VDD would fight the output reset)."),
-    "MLR": Size("latch output reset NMOS (gate CLKB)", kit.NMOS, 0.5, 0.13, False,
-                "Holds the outputs at VSS during reset."),
+                 "without a static current (a PMOS reset to VDD would fight the output reset).  "
+                 "0.4 um (two 0.2 um halves in the layout): it only has to equalise a few fF in the "
+                 "2 ns reset, and its gate (CLKB) and diffusions (XP/XM) are charged every cycle "
+                 "(0.5 um cost about 1.5 fJ more; 0.15 um halves broke Metal1 spacing M1.b at the "
+                 "gate contacts)."),
+    "MLR": Size("latch output reset NMOS (gate CLKB)", kit.NMOS, 0.3, 0.13, False,
+                "Holds the outputs at VSS during reset: empties about 10 fF in far less than the 2 ns "
+                "reset half period even at ss/1.08 V/-55 C.  0.3 um, not 0.5 um: its gate sits on CLKB "
+                "and its drain on the output, both charged every cycle (0.5 um cost 2 fJ more on the "
+                "extracted four-path layout at ff/1.32 V/-55 C)."),
     # --- clock buffer -----------------------------------------------------------------
     "MCKN": Size("clock inverter NMOS", kit.NMOS, 0.5, 0.13, False,
                  "Makes CLKB inside the block so the bench drives only CLK."),

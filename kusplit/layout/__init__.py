@@ -45,10 +45,12 @@ PROBED = ("DIP", "DIM", "XP", "XM", "CLKB")
 FAULTS = ("caps_inside", "missize")
 PAIRS = (("INP", "INN"), ("DIM", "DIP"), ("XP", "XM"), ("OUTP", "OUTM"))
 # cluster orders the router tries (0: the largest clusters first; others reshuffled); the routing
-# with the least estimated weighted capacitance is kept (it tracks the extracted energy: on the
-# two-path layout 90 + 1.27 x cost fJ at ff/1.32 V/-55 C).  Reshuffled orders were rarely better
-# and cost a routing each, so one order is used.
-ROUTE_SEEDS = (0,)
+# with the least estimated weighted capacitance is kept (it tracks the extracted energy: about
+# 95-100 fJ + 1 fJ per unit of cost at ff/1.32 V/-55 C).  Each order is followed by the router's
+# rip-up-and-reroute pass.  Over 200 orders the greedy costs of the four-path layout spread from
+# 57 to 105 (energy 157-227 fJ); the plain order and order 7 were the best after the improvement
+# pass, and the plain order alone sometimes does not route the four-path block.
+ROUTE_SEEDS = (0, 7)
 # the image of path k under the block's point symmetry (rotation by 180 degrees)
 PATH_IMAGE = {1: {0: 0}, 2: {0: 1, 1: 0}, 4: {0: 3, 1: 2, 2: 1, 3: 0}}
 

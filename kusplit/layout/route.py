@@ -21,10 +21,13 @@ Via2/Via3 0.19 with 0.05 end caps; segments of at least 0.76 um for the Mn area 
 Cost: each choice minimises an estimate of the capacitance it adds (Magic's sidewall model),
 weighted by what a femtofarad between the two nets costs in energy (measured, see WEIGHTS).
 Order: the clusters with most terminals first; a cluster that finds no free track is moved to the
-front and everything is routed again (deterministic, so the output is reproducible).
+front and everything is routed again (deterministic, so the output is reproducible).  Then a
+rip-up-and-reroute pass takes each net out in turn and routes it again with all the others in
+place, keeping the change only if the estimated cost falls (Router.improve).
 """
 from __future__ import annotations
 
+import copy
 import time
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -44,6 +47,7 @@ K_SIDE = {"m2": 0.041, "m3": 0.0377, "m4": 0.0495}   # sidewall: k * overlap / (
 C_SELF = {"m2": 0.075, "m3": 0.066, "m4": 0.061}     # an isolated 0.2 um wire, per um
 REACH = 2.5            # coupling counted up to this gap
 TIE_REACH = 3.0        # a trunk may grow this far to meet a tie
+IMPROVE = 2            # rip-up-and-reroute passes after the greedy routing (Router.improve)
 
 # Energy weights: what a femtofarad between two nets costs, measured on an extracted two-path
 # layout (energy bench, ff/1.32 V/-55 C, 1 fF added to both sides of every pair alike so that the
@@ -467,7 +471,7 @@ class Router:
                     self.set_iv(a, lo, hi)
                 return c
             lo, hi = min(a.lo, b.lo), max(a.hi, b.hi)
-            if max(a.lo, b.lo) - min(a.hi, b.hi) > TIE_REACH:
+            if max(a.lo, b.lo) - min(a.hi, b.hi) > reach:
                 return None
             r = _rect("m3", a.y, lo, hi)
             if self.free("m3", r, net, self.ignore(a, b)):
@@ -708,7 +712,74 @@ class Router:
         for n in pins:                 # canonical pin nets; an image pin comes with its mate
             self.pin(n)
         self.verify(terms)
+        self._job = (terms, clusters, access, tuple(pins))
         self.seconds = time.perf_counter() - t0
+
+    # ------------------------------------------------------------------ improvement
+    def _rip(self, nets):
+        """Remove every shape of these nets (their terminal landings stay)."""
+        for layer in self.L.values():
+            for sid in [sid for sid, (r, n) in layer.items.items() if n in nets]:
+                layer.remove(sid)
+        self.trunks = [t for t in self.trunks if t.net not in nets]
+        self.cols = [c for c in self.cols if c[0] not in nets]
+        self.ties = [t for t in self.ties if t[0] not in nets]
+        self.via2 = {v for v in self.via2 if v[0] not in nets}
+        self.via3 = {v for v in self.via3 if v[0] not in nets}
+        self.access = [t for t in self.access if t.net not in nets]
+        for n in nets:
+            self.comps.pop(n, None)
+        terms = self._job[0]
+        self.reserve_landings([t for t in terms if t.net in nets])
+
+    def _reroute(self, net):
+        terms, clusters, access, pins = self._job
+        done = set()
+        for k in sorted(k for k in clusters if k[0] in (net, self.inet(net))):
+            if k in done:
+                continue
+            self.route_cluster(k[0], clusters[k], k[1])
+            done.add(k)
+            done.add((self.inet(k[0]), self.cells[k[1]][1]))
+        seen = set()
+        for n in sorted({net, self.inet(net)} & set(access)):
+            for tag, pts, itag in access[n]:
+                if (n, tag) not in seen:
+                    self.route_access(n, pts, tag)
+                    seen.add((n, tag))
+                    seen.add((self.inet(n), itag))
+        self.connect(net)
+        for n in pins:
+            if n in (net, self.inet(net)):
+                self.pin(n)
+
+    def improve(self, passes=2):
+        """Rip-up and reroute: each net (with its image) is taken out and routed again with
+        every other net in place, so that its trunk levels and ties see all the couplings the
+        first, greedy pass could not; kept only if the estimated cost falls.  Deterministic."""
+        nets = []
+        for n in sorted(self.comps, key=lambda n: (-len(self.comps[n]), n)):
+            if n not in nets and self.inet(n) not in nets:
+                nets.append(n)
+        best = self.total_cost()
+        for _ in range(passes):
+            gained = False
+            for n in nets:
+                keep = copy.deepcopy(self.__dict__)
+                try:
+                    self._rip({n, self.inet(n)})
+                    self._reroute(n)
+                    self.verify(self._job[0])
+                    c = self.total_cost()
+                except RouteError:
+                    c = None
+                if c is None or c > best - 1e-3:
+                    self.__dict__.update(keep)
+                else:
+                    best, gained = c, True
+            if not gained:
+                break
+        return best
 
     def verify(self, terms):
         """Every net's terminals joined by its drawn shapes: Metal2 columns meet their terminal
@@ -847,6 +918,8 @@ def _route_once(bounds, centre, img, cells, terms, access, pins, tries, seed):
         r = Router(bounds, centre, img, cells)
         try:
             r.route(terms, access, pins, tuple(order), seed)
+            if IMPROVE:
+                r.improve(IMPROVE)
             r.attempts = k + 1
             return r
         except RouteError as e:

@@ -35,7 +35,7 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
     R = res["variants"]
     out = {"graded": [], "compared": [], "faults": [], "notes": []}
 
-    def graded(rid, cands, unit, fmt="{:.3g}"):
+    def graded(rid, cands, unit, fmt="{:.4g}"):
         """cands: list of (value, variant, where, vdd); worst against the frozen limit."""
         r = S.row(spec, rid)
         f, b = r["frozen"], r["brief"]
@@ -160,7 +160,7 @@ def ok(out: dict) -> bool:
 
 
 def _fmt(x, unit):
-    return "-" if x is None else f"{x:.3g} {unit}"
+    return "-" if x is None else f"{x:.4g} {unit}"
 
 
 def report(out: dict, res: dict) -> str:

@@ -181,7 +181,7 @@ def _markdown(res, v, d, own, chk, pngs, spec, post=None, res_post=None):
     for r in own:
         if r["id"] == "strike_two" and v != "two":
             continue
-        w = "-" if r["worst"] is None else f"{r['worst']:.3g} {r['unit']}"
+        w = "-" if r["worst"] is None else f"{r['worst']:.4g} {r['unit']}"
         if r.get("extra"):
             w += f" ({r['extra']})"
         p = pmap.get(r["id"])

@@ -67,21 +67,24 @@ own. The extracted devices are checked against the schematic (count, W, L, dummi
 ## Status against the frozen table (measured, no limit moved)
 
 Layout: the block is point symmetric (docs/layout.md): DRC 0 on the kit's full deck
-(`--no_density`), LVS match, separation rule met, area 387.6 µm² for every variant, and the
-extracted layouts have no systematic offset (trip points 0 ± 0.002 mV; the previous layout had
-0.7–1.7 mV).
+(`--no_density`), LVS match, separation rule met, area 390.1 µm² for every variant, and the
+extracted layouts have no systematic offset (trip points 0 ± 0.002 mV).
 
 Post-layout (Magic extraction, CI corners: typical, ss/1.08 V/125 °C, ff/1.32 V/−55 °C,
-ss/1.08 V/−55 °C, and tt/1.32 V/125 °C for noise): offset rms 4.3–5.1 mV (10 seeds) PASS, two-path
-strike output ≥ 1.04 V (worst ss/1.08 V/−55 °C) PASS, noise 0.47 mV worst (tt/1.32 V/125 °C, 96
-decisions) PASS, area PASS;
-**energy FAILS at ff/1.32 V/−55 °C: 146 fJ (two), 151 fJ (unhardened), 167 fJ (four)** against
-150 fJ — the layout adds 70–90 fJ to the schematic's 75–87 fJ (analysis and what is left to try in
-docs/layout.md).
+ss/1.08 V/−55 °C, and tt/1.32 V/125 °C for noise): **the signed-off two-path comparator meets
+every graded row** — energy 139.6 fJ (ff/1.32 V/−55 °C), noise 0.46 mV worst (tt/1.32 V/125 °C,
+96 decisions), offset rms 3.5 mV (10 seeds), struck output 1.07 V (ss/1.08 V/−55 °C), area
+390.1 µm².  The unhardened variant meets its rows too (energy 145.8 fJ).
+**Open: the four-path variant's energy is 150.4 fJ at ff/1.32 V/−55 °C, 0.4 fJ over 150 fJ**
+(was 167 fJ before the router's rip-up-and-reroute pass and the smaller latch resets; what was
+tried and what is left: docs/layout.md).
 
 Schematic, full grid (45 corners, 40-seed Monte Carlo at three corners, 400 decisions per noise
-point): energy 87 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS; **noise 0.63 mV
-at sf/1.32 V/125 °C (two-path; 95 % interval 0.54–0.74 mV) FAILS**: the schematic carries no
-wiring capacitance on the preamplifier drains, which the extracted layout has (7–12 fF per drain;
-docs/hand-analysis.md section 7).  `docs/check-report.md` and the datasheets carry the numbers;
-`make` therefore ends with CHECK FAIL.
+point): energy 84 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS; **noise FAILS:
+0.685 mV at fs/1.32 V/125 °C (unhardened; 95 % interval 0.59–0.81 mV), and 0.52–0.63 mV at the
+other 1.32 V/125 °C and ss/125 °C points** (the estimates scatter by ±15 % at 400 decisions): the
+schematic carries no wiring capacitance on the preamplifier drains, which the extracted layout
+has (9.5–11 fF per drain; docs/hand-analysis.md section 7), and the extracted layouts measure
+0.28–0.46 mV.  The post-layout noise has been measured at the CI corners only; the post-layout
+full grid is `kusplit bench --post-layout --full`.  `docs/check-report.md` and the datasheets carry
+the numbers; `make` therefore ends with CHECK FAIL.

@@ -39,8 +39,8 @@ Evaluation is CLK high (2 ns at 250 MHz).
 | drain drop, rail-limited (V) | 1.13 | 1.02 | 1.25 | 1.02 |
 | latch PMOS turn-on |Vgs| at 0.5 uA (V) | 0.363 | 0.348 | 0.358 | 0.515 |
 | preamp gain at latch turn-on (V/V) | 4.7 | 3.8 | 5.5 | 9.4 |
-| energy: drains / latch / CLKB (fJ) | 20.0 / 9.4 / 7.6 | 16.2 / 7.6 / 6.2 | 24.3 / 11.3 / 9.2 | 16.2 / 7.6 / 6.2 |
-| **energy per comparison (fJ)** | 37 | 30 | 45 | 30 |
+| energy: drains / latch / CLKB (fJ) | 20.0 / 9.4 / 6.7 | 16.2 / 7.6 / 5.5 | 24.3 / 11.3 / 8.2 | 16.2 / 7.6 / 5.5 |
+| **energy per comparison (fJ)** | 36 | 29 | 44 | 29 |
 | **input-referred noise (mV rms)** | 0.66 | 0.86 | 0.52 | 0.39 |
 | offset: pair Vt / pair beta / latch (mV) | 5.0 / 0.5 / 1.3 | 5.0 / 0.6 / 1.6 | 5.0 / 0.4 / 1.1 | 5.0 / 0.4 / 0.6 |
 | **offset sigma (mV)** | 5.2 | 5.3 | 5.2 | 5.1 |
@@ -187,7 +187,7 @@ much smaller than the paper's. Measured by the benches, not graded.
 
 ## 7. Sizes revised after layout (the limits are unchanged)
 
-The table above is regenerated from the present sizing table.  Two sizes were changed after the
+The table above is regenerated from the present sizing table.  Four sizes were changed after the
 first extracted layouts, for reasons measured on them (the specification limits did not move):
 
 * **Tail capacitor 8 µm → 10 µm (≈200 → 250 fF).**  The extracted layout adds about 8 fF of wiring
@@ -205,3 +205,13 @@ first extracted layouts, for reasons measured on them (the specification limits 
   schematic, which has no wiring capacitance, integrates less charge; its noise estimate rose by
   4 % (0.61 → 0.64 mV at tt / 1.32 V / 125 °C): the schematic noise row was already at its limit
   and is a pre-layout figure; the extracted layout is what is signed off.
+* **Latch output resets 0.5 µm → 0.3 µm, equaliser 0.5 µm → 0.4 µm** (after the extracted
+  four-path layout measured 167 fJ at ff / 1.32 V / −55 °C).  Both act only in the 2 ns reset
+  half period: an output reset empties about 10 fF (`R_on·C` of a few tens of ps even at 0.3 µm
+  and ss / 1.08 V / −55 °C), the equaliser joins two nodes of a few fF.  Their gates are on CLKB and
+  their diffusions on the outputs and XP/XM, all charged every cycle: on a fixed extracted layout
+  the change saves about 3.5 fJ.  The equaliser's halves at 0.15 µm (0.3 µm in all) broke the kit's
+  Metal1 spacing at the gate contacts, hence 0.4 µm.  Tried and not kept (measured on the extracted
+  layouts, docs/layout.md): latch input PMOS 1 µm (struck two-path output 0.59 V at
+  ss / 1.08 V / −55 °C), latch cross-coupled PMOS 0.6 µm (0.86 V there, little margin), drain resets
+  0.6 µm (less than the routing noise).

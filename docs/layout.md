@@ -115,6 +115,19 @@ shapes continue each other or keep the space) and against its own image.
   cluster without a free level, or a net without a tie, goes to the front and the job is routed
   again (deterministic).  A connectivity check (columns to terminals and trunks, ties to trunks)
   rejects a routing that leaves a net in parts.
+- Rip-up and reroute (`Router.improve`, two passes): the greedy pass routes the first nets blind
+  to the later ones.  Afterwards each net (with its image) is taken out and routed again with
+  everything else in place; the change is kept only if the estimated cost falls and the
+  connectivity check passes.  Four-path, plain order: cost 66.4 -> 52.1, extracted energy
+  167.2 -> 153.8 fJ at ff/1.32 V/-55 C (two-path 46.4 -> 45.0, unhardened 52.3 -> 50.2).
+- Cluster orders: the outcome depends strongly on the order (four-path, 200 greedy orders: cost
+  57 to 105, 157 to 227 fJ).  Two orders are routed (the plain one and reshuffle 7, the best of
+  the first 200 after the improvement pass) and the cheaper is kept; the plain order alone failed
+  to route the four-path block after the latch reset sizes changed.  Cost: a layout build takes
+  30-60 s instead of 8-12 s.  Two things that did not help, measured: per-path clock inverters
+  for the tail resets (the router's cost with the tail resets' CLKB terminals removed fell only
+  from 52.1 to 50.0: CLKB's cost is in the latch rows), and moving the tail resets next to the
+  tail switches (159-168 fJ, worse).
 - Pins: CLK, INP, OUTP, VDD, VSS reach the left edge (Metal3 text on 30/25, pin box 30/2 on the
   edge); INN and OUTM, their images, the right edge (the self-image nets reach both edges, labelled
   on the left).  VS<k>/VT<k>, DIP, DIM, XP, XM, CLKB carry labels (the benches probe them; the
@@ -124,27 +137,33 @@ shapes continue each other or keep the space) and against its own image.
 
 | variant | W x H (um) = area (um^2) | trunks / ties | router | E ff/1.32 V/-55 C / tt (fJ) | trip point (mV) | C of DIM / XP / OUTP / INP, either side (fF) | path separations (um) | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| unhardened | 15.66 x 24.75 = **387.6** | 49 / 40 | 8.1 s | 151.0 / 123.8 | -0.002 | 10.18 / 5.92 / 6.14 / 7.98 | - | 0 | match |
-| two | 15.66 x 24.75 = **387.6** | 49 / 36 | 7.3 s | 146.0 / 119.4 | -0.002, +0.002 | 10.28 / 5.43 / 5.78 / 6.68 | 0-1 12.98 | 0 | match |
-| four | 15.66 x 24.75 = **387.6** | 71 / 52 | 12.1 s | 167.2 / 136.8 | +0.002 | 11.69 / 6.63 / 6.09 / 12.15 | 0-1 2.02, 0-2 12.98, 0-3 13.90, 1-2 13.90, 1-3 12.98, 2-3 2.02 | 0 | match |
+| unhardened | 15.76 x 24.75 = **390.1** | 49 / 40 | 30.1 s | 145.8 / 119.6 | -0.002 | 10.25 / 5.62 / 6.04 / 8.05 | - | 0 | match |
+| two | 15.76 x 24.75 = **390.1** | 49 / 36 | 29.8 s | 139.6 / 114.3 | -0.002 .. +0.002 | 9.52 / 5.02 / 5.71 / 7.59 | 0-1 12.98 | 0 | match |
+| four | 15.76 x 24.75 = **390.1** | 71 / 54 | 47.0 s | 150.4 / 123.2 | +0.002 | 11.05 / 5.30 / 5.96 / 12.13 | 0-1 2.02, 0-2 12.98, 0-3 13.90, 1-2 13.90, 1-3 12.98, 2-3 2.02 | 0 | match |
 
 The latch NMOS row sets the width of all three variants, the rows of paths and latch PMOS their
-height, so the three bounding boxes are equal.  Before (the layout of the previous commit, the
-same benches): area 276 / 388 / 391 um^2, energy at ff/1.32 V/-55 C 171 / 165 / 174 fJ with trip
+height, so the three bounding boxes are equal (the smaller latch resets made the row 0.1 um
+wider: 387.6 -> 390.1 um^2).  Router: two cluster orders, each with its rip-up-and-reroute pass.
+Before the point-symmetric layout (the same benches): area 276 / 388 / 391 um^2, energy at ff/1.32 V/-55 C 171 / 165 / 174 fJ with trip
 points of +0.9 / -0.8 / +1.3 mV (so the 1 mV input sat between 0.1 and 1.9 mV beyond the trip
 point; the energy rises by 15-20 fJ towards the trip point), struck two-path output 0.22 V at
 ss/1.08 V/-55 C.
 
-**Open: energy.**  The graded energy (1 mV input, now 1 mV beyond the trip point) exceeds 150 fJ
-at ff/1.32 V/-55 C for the four-path (167 fJ) and, by 1 fJ, the unhardened variant; the two-path
-variant meets it with 4 fJ to spare.  The schematic takes 75-87 fJ there: the layout adds
-70-90 fJ.  Split by supply current (two-path, ff/1.32 V/-55 C): drain resets 62 fJ, latch 56 fJ,
-clock inverter 32 fJ (schematic 38 / 25 / 11).  The largest items in the router's cost are CLKB
-itself and its coupling to XP/XM and OUTP/OUTM, then the drains' coupling to the outputs; the
-four-path layout has four pair cells and four tails to reach.  What is left to try: shorter CLKB
-(the clock inverter and the equaliser next to each other in the latch row, the tail resets
-nearer the latch), and a cost-driven improvement pass of the router (its estimated cost follows
-the extracted energy closely).
+**Open: energy of the four-path variant.**  After the router's rip-up-and-reroute pass and the
+smaller latch resets (MLR 0.5 -> 0.3 um, MLEQ 0.5 -> 0.4 um; docs/hand-analysis.md section 7) the
+graded energy (1 mV input, 1 mV beyond the trip point) at ff/1.32 V/-55 C is 145.8 fJ
+(unhardened, was 151.0), 139.6 fJ (two-path, was 146.0) and **150.4 fJ (four-path, was 167.2)**
+against 150 fJ: the four-path variant is still 0.4 fJ over.  The schematic takes 75-87 fJ there;
+the layout adds 55-75 fJ.  The router's estimate splits the four-path wiring cost as CLKB 26 %
+(its own capacitance and its coupling to XP/XM and OUTP/OUTM in the latch rows), the drains
+19 %, the outputs 17 %, XP/XM 14 %, CLK 10 %.  Tried and measured, not kept: latch input PMOS
+1 um (-5 fJ, but the struck two-path output at ss/1.08 V/-55 C fell to 0.59 V), latch
+cross-coupled PMOS 0.6 um (-2.5 fJ, struck output 0.86 V: too little margin), drain resets
+0.6 um (-1.6 fJ on a fixed layout, but the routing it led to cost more), 0.25 um latch PMOS
+fingers (worse routing, 176 fJ), per-path clock inverters for the tail resets (see Routing).
+What is left: a router that optimises globally (the spread over cluster orders shows that
+better routings exist) and a latch row that puts CLKB's devices (clock inverter, output resets,
+equaliser) next to each other.
 
 ## Planted faults (tests/test_layout.py)
 - `fault='caps_inside'` (two-path): a tail capacitor of path 1 drawn beside that of path 0 -> the
