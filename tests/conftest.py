@@ -35,3 +35,11 @@ def caps_inside_gds(build_dir):
     """The planted fault: a tail capacitor of path 1 drawn beside that of path 0 (two-path)."""
     from kusplit.layout import build
     return build("two", build_dir / "layout_fault_caps", fault="caps_inside", report=False)
+
+
+@pytest.fixture(scope="session")
+def extracted(layouts, build_dir):
+    """Magic extraction (kit magicrc) of each layout: variant -> SPICE text."""
+    from kusplit.signoff import extract
+    return {v: extract.extract(g, f"kusplit_{v}", build_dir / "pex" / v).read_text()
+            for v, g in layouts.items()}

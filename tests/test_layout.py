@@ -14,8 +14,6 @@ from kusplit.layout import DEFAULT_SEP, PINS, build
 from kusplit.layout import tech as T
 from kusplit.signoff import drc, lvs, separation
 
-ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "test_layout"
 VARIANTS = ("unhardened", "two", "four")
 NPATHS = {"unhardened": 1, "two": 2, "four": 4}
 
@@ -265,9 +263,8 @@ BALANCE_COUPLING_FF = 0.02  # largest difference between mirrored couplings (C(A
 
 
 @pytest.fixture(scope="session")
-def pex(gds):
-    from kusplit.signoff import extract
-    return {v: extract.extract(gds[v], f"kusplit_{v}", OUT / v / "pex").read_text() for v in VARIANTS}
+def pex(extracted):
+    return extracted
 
 
 def balance_failures(spice: str) -> list:

@@ -17,14 +17,6 @@ VARIANTS = ("unhardened", "two", "four")
 
 
 @pytest.fixture(scope="session")
-def extracted(layouts, build_dir):
-    out = {}
-    for v in VARIANTS:
-        out[v] = extract.extract(layouts[v], f"kusplit_{v}", build_dir / "pl" / "pex" / v).read_text()
-    return out
-
-
-@pytest.fixture(scope="session")
 def post(extracted, build_dir):
     res = campaign.run("post", build_dir / "bench_pex", workers=cores(), quiet=True,
                        netlists=extracted)
