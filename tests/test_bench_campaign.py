@@ -10,6 +10,7 @@ import pytest
 
 from kusplit import spec as S
 from kusplit.sim import campaign, check
+from kusplit.sim.corners import SHORT
 from kusplit.sim.corners import cores
 from kusplit.sim.benches import Q_STRIKE, Q_TOL
 
@@ -35,7 +36,8 @@ def _row(checked, rid):
 def test_every_bench_ran_for_every_variant(short):
     for v in VARIANTS:
         d = short["variants"][v]
-        assert len(d["energy"]) == 4 and len(d["strike_pos"]) == 4 and len(d["strike_neg"]) == 4
+        n = len(SHORT)
+        assert len(d["energy"]) == n and len(d["strike_pos"]) == n and len(d["strike_neg"]) == n
         assert len(d["offset"]) == 1 and d["offset"][0]["n"] == 10
         assert any("fit" in n for n in d["noise"])
 
@@ -85,7 +87,7 @@ def test_energy_reports_clock_separately(short):
 def test_planted_fault_merged_tails_fails_strike_row(short):
     r = S.row(S.load(), "strike_two")
     ms = short["faults"]["merged_strike"]
-    assert len(ms) == 4
+    assert len(ms) == len(SHORT)
     assert any(not S.passes(r, s["out_win_v"], s["vdd"]) for s in ms), ms
 
 

@@ -1,8 +1,9 @@
 """Operating points of the campaign and a parallel job pool with a progress line.
 
 Full grid: {tt,ss,ff,sf,fs} x {1.08,1.2,1.32 V} x {-55,27,125 C} (45 points).
-Short form (CI): typical, ss/1.08 V/125 C, ff/1.32 V/-55 C and ss/1.08 V/-55 C
-(the hardest strike corner of the sizing sweep).
+Short form (CI): typical, ss/1.08 V/125 C, ff/1.32 V/-55 C, ss/1.08 V/-55 C
+(the hardest strike corner of the sizing sweep) and ff/1.32 V/125 C (where the energy per
+comparison is highest, schematic and extracted alike: the full grid put it there).
 Each job is one ngspice run, single-threaded (the runner sets num_threads=1
 and OMP_NUM_THREADS=1), so one job per usable core (cores()) runs side by side.
 """
@@ -17,7 +18,7 @@ from .. import kit
 
 TYPICAL = ("tt", kit.VDD_NOM, kit.T_NOM)
 SHORT = (TYPICAL, ("ss", kit.VDD_MIN, kit.T_MAX), ("ff", kit.VDD_MAX, kit.T_MIN),
-         ("ss", kit.VDD_MIN, kit.T_MIN))
+         ("ss", kit.VDD_MIN, kit.T_MIN), ("ff", kit.VDD_MAX, kit.T_MAX))
 HOT = ("tt", kit.VDD_MAX, kit.T_MAX)        # where the schematic's noise is worst
 GRID = tuple((c, v, t) for c in kit.CORNERS for v in (kit.VDD_MIN, kit.VDD_NOM, kit.VDD_MAX)
              for t in (kit.T_MIN, kit.T_NOM, kit.T_MAX))

@@ -71,13 +71,13 @@ Layout: the block is point symmetric (docs/layout.md): DRC 0 on the kit's full d
 extracted layouts have no systematic offset (trip points 0 ± 0.002 mV).
 
 Post-layout (Magic extraction, CI corners: typical, ss/1.08 V/125 °C, ff/1.32 V/−55 °C,
-ss/1.08 V/−55 °C, and tt/1.32 V/125 °C for noise): **the signed-off two-path comparator meets
-every graded row** — energy 139.6 fJ (ff/1.32 V/−55 °C), noise 0.46 mV worst (tt/1.32 V/125 °C,
-96 decisions), offset rms 3.5 mV (10 seeds), struck output 1.07 V (ss/1.08 V/−55 °C), area
-390.1 µm².  The unhardened variant meets its rows too (energy 145.8 fJ).
-**Open: the four-path variant's energy is 150.4 fJ at ff/1.32 V/−55 °C, 0.4 fJ over 150 fJ**
-(was 167 fJ before the router's rip-up-and-reroute pass and the smaller latch resets; what was
-tried and what is left: docs/layout.md).
+ss/1.08 V/−55 °C, ff/1.32 V/125 °C, and tt/1.32 V/125 °C for noise): the signed-off two-path
+comparator meets noise (0.44 mV worst, tt/1.32 V/125 °C, 96 decisions; 0.40–0.48 mV at
+ff/fs/sf 1.32 V/125 °C with 200 decisions), offset (rms 3.5 mV, 10 seeds), strike (1.07 V at
+ss/1.08 V/−55 °C) and area (390.1 µm²).  **Energy FAILS after extraction: 154.5 fJ (two),
+162.3 fJ (unhardened), 166.1 fJ (four) at ff/1.32 V/125 °C** against 150 fJ (at ff/1.32 V/−55 °C:
+139.6 / 145.8 / 150.4 fJ) — the layout adds 55–75 fJ of wiring to the schematic's 72–84 fJ; what
+was tried and what is left: docs/layout.md.
 
 Schematic, full grid (45 corners, 40-seed Monte Carlo at three corners, 400 decisions per noise
 point): energy 84 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS; **noise FAILS:

@@ -51,22 +51,22 @@ Schematic overall: **FAIL**
 
 ## Post-layout (Magic extraction of the signed-off layouts)
 
-Campaign of 2026-12-16 13:17, post form, 683 s wall on 8 workers; the planted faults are schematic edits and run there only.
+Campaign of 2026-12-16 14:44, post form, 429 s wall on 6 workers; the planted faults are schematic edits and run there only.
 
 | row | brief | frozen | schematic worst | post-layout worst | where (post-layout) | status |
 |---|---|---|---|---|---|---|
-| energy | energy per comparison <= 150 fJ at a 250 MHz clock | <= 150 fJ | 84.03 fJ | 150.4 fJ | four @ ff/1.32 V/-55 C | **FAIL** |
-| noise | input-referred noise <= 0.6 mV rms, from trnoise sources sized against .noise | <= 0.6 mV rms | 0.6852 mV rms | 0.4593 mV rms (95 % interval 0.343-0.669 mV (96 decisions)) | two @ tt/1.32 V/125 C | **PASS** |
+| energy | energy per comparison <= 150 fJ at a 250 MHz clock | <= 150 fJ | 84.03 fJ | 166.1 fJ | four @ ff/1.32 V/125 C | **FAIL** |
+| noise | input-referred noise <= 0.6 mV rms, from trnoise sources sized against .noise | <= 0.6 mV rms | 0.6852 mV rms | 0.4426 mV rms (95 % interval 0.332-0.628 mV (96 decisions)) | two @ tt/1.32 V/125 C | **PASS** |
 | offset | offset sigma <= 10 mV, from 40 fixed-seed Monte Carlo runs | <= 10 mV | 5.662 mV | 4.481 mV (sigma 4.72 mV, mean -0.00488 mV) | four @ tt/1.2 V/27 C (10 seeds) | **PASS** |
 | area | area <= 400 um^2 | <= 400 um^2 | 390.1 um^2 | 390.1 um^2 | unhardened @ layout bbox | **PASS** |
 | strike_two | with a 1 mV input and a positive strike on one tail capacitor at the start of evaluation, the two-path output reaches >= 0.75*VDD before the half-period ends | >= 0.75 VDD | 1.08 V | 1.071 V | two @ ss/1.08 V/-55 C | **PASS** |
 
 Post-layout notes:
 
-- noise: two @ tt/1.32 V/125 C: sigma 0.459 mV, 95 % interval 0.343-0.669 mV straddles the 0.6 mV limit (96 decisions; graded by the point estimate)
+- noise: two @ tt/1.32 V/125 C: sigma 0.443 mV, 95 % interval 0.332-0.628 mV straddles the 0.6 mV limit (96 decisions; graded by the point estimate)
 - offset: short form, 10 seeds (the row asks for 40: kusplit bench --full)
 - systematic offset (noise-free trip point, mV): unhardened @ tt/1.2 V/27 C -0.002, two @ ss/1.08 V/125 C -0.002, two @ tt/1.2 V/27 C -0.002, two @ tt/1.32 V/125 C +0.002, four @ tt/1.2 V/27 C +0.002
-- strike charge integrated back: 71.006-71.006 fC over 12 runs (required 71 fC +- 1 %)
+- strike charge integrated back: 71.006-71.006 fC over 15 runs (required 71 fC +- 1 %)
 
 ## Sign-off per variant
 

@@ -149,11 +149,16 @@ points of +0.9 / -0.8 / +1.3 mV (so the 1 mV input sat between 0.1 and 1.9 mV be
 point; the energy rises by 15-20 fJ towards the trip point), struck two-path output 0.22 V at
 ss/1.08 V/-55 C.
 
-**Open: energy of the four-path variant.**  After the router's rip-up-and-reroute pass and the
-smaller latch resets (MLR 0.5 -> 0.3 um, MLEQ 0.5 -> 0.4 um; docs/hand-analysis.md section 7) the
-graded energy (1 mV input, 1 mV beyond the trip point) at ff/1.32 V/-55 C is 145.8 fJ
-(unhardened, was 151.0), 139.6 fJ (two-path, was 146.0) and **150.4 fJ (four-path, was 167.2)**
-against 150 fJ: the four-path variant is still 0.4 fJ over.  The schematic takes 75-87 fJ there;
+**Open: energy.**  After the router's rip-up-and-reroute pass and the smaller latch resets
+(MLR 0.5 -> 0.3 um, MLEQ 0.5 -> 0.4 um; docs/hand-analysis.md section 7) the graded energy (1 mV
+input, 1 mV beyond the trip point) at ff/1.32 V/-55 C is 145.8 fJ (unhardened, was 151.0),
+139.6 fJ (two-path, was 146.0) and 150.4 fJ (four-path, was 167.2).  But the energy is highest at
+**ff/1.32 V/125 C**, which the post-layout CI form did not run until now (the schematic full grid
+has its worst energy there too): **154.5 fJ (two), 162.3 fJ (unhardened), 166.1 fJ (four)**
+against 150 fJ, so the energy row fails after extraction for every variant, the signed-off
+two-path comparator by 4.5 fJ (3 %).  It is not leakage (the static supply current there is
+0.08-0.18 uA, under 1 fJ per cycle); the schematic rises alike from -55 to 125 C (72 -> 82 fJ,
+two-path).  The CI corners now include ff/1.32 V/125 C.  The schematic takes 75-87 fJ there;
 the layout adds 55-75 fJ.  The router's estimate splits the four-path wiring cost as CLKB 26 %
 (its own capacitance and its coupling to XP/XM and OUTP/OUTM in the latch rows), the drains
 19 %, the outputs 17 %, XP/XM 14 %, CLK 10 %.  Tried and measured, not kept: latch input PMOS
