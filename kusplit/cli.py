@@ -97,8 +97,13 @@ def _print_bench(res) -> None:
         for n in d["noise"]:
             if "fit" in n:
                 f = n["fit"]
+                x = ""
+                if "isf" in n:
+                    x += f"; impulse-sensitivity estimate {n['isf']['sigma_mv']:.3f} mV"
+                if "pre" in n:
+                    x += f"; input pair only {n['pre']['fit']['sigma']:.3f} mV"
                 print(f"  noise      {n['label']:<16} sigma {f['sigma']:.3f} mV [{f['ci_lo']:.3f}, "
-                      f"{f['ci_hi']:.3f}] ({f['n']} decisions, trnoise na {n['na_mv']:.3f} mV)")
+                      f"{f['ci_hi']:.3f}] ({f['n']} decisions, every device{x})")
         for o in d["offset"]:
             if "rms_mv" in o:
                 print(f"  offset     {o['label']:<16} rms {o['rms_mv']:.2f} mV sigma {o['sigma_mv']:.2f} mV "
@@ -121,6 +126,7 @@ def cmd_check(a) -> int:
     if a.report:
         Path(a.report).write_text(check.report(out, res))
         print(f"wrote {a.report}")
+    print(spec.unmet_table())
     print("CHECK " + ("PASS" if ok else "FAIL"))
     return 0 if ok else 1
 
@@ -143,6 +149,7 @@ def _check_post(a) -> int:
         so = {v: flow.load(v, Path(a.layout).parent) for v in nl.VARIANTS}
         Path(a.report).write_text(check.report_post(out_s, out_p, res_s, res_p, so))
         print(f"wrote {a.report}")
+    print(spec.unmet_table())
     print("CHECK (schematic and post-layout) " + ("PASS" if ok else "FAIL"))
     return 0 if ok else 1
 

@@ -7,6 +7,8 @@ import yaml
 
 REPO = Path(__file__).resolve().parents[1]
 SPEC_FILE = REPO / "spec" / "comparator.yaml"
+UNMET_FILE = REPO / "spec" / "unmet.yaml"
+NETLISTS = ("schematic", "post-layout")
 GRADED_IDS = ("energy", "noise", "offset", "area", "strike_two")
 COMPARED_IDS = ("swing_gain_two", "swing_gain_four", "neg_strike_energy", "gain_loss")
 
@@ -64,4 +66,36 @@ def table(spec: dict) -> str:
     for r in spec["compared"]:
         b = r["brief"]
         out.append(f"{r['id']:<18} {b['value']:>10g} {b['unit']:<3}  {r['what']}")
+    return "\n".join(out)
+
+
+def unmet(path: Path = UNMET_FILE) -> list[dict]:
+    """The one list of graded figures not yet met (spec/unmet.yaml)."""
+    data = yaml.safe_load(Path(path).read_text()) or {}
+    rows = data.get("unmet") or []
+    for e in rows:
+        for key in ("row", "netlist", "measured"):
+            if not e.get(key):
+                raise SpecError(f"spec/unmet.yaml: an entry lacks '{key}': {e}")
+        if e["row"] not in GRADED_IDS:
+            raise SpecError(f"spec/unmet.yaml: '{e['row']}' is not a graded row")
+        if e["netlist"] not in NETLISTS:
+            raise SpecError(f"spec/unmet.yaml: netlist must be one of {NETLISTS}, not '{e['netlist']}'")
+    keys = [(e["row"], e["netlist"]) for e in rows]
+    if len(set(keys)) != len(keys):
+        raise SpecError("spec/unmet.yaml: a row and netlist appear twice")
+    return rows
+
+
+def is_unmet(rid: str, netlist: str, path: Path = UNMET_FILE) -> bool:
+    return any(e["row"] == rid and e["netlist"] == netlist for e in unmet(path))
+
+
+def unmet_table(path: Path = UNMET_FILE) -> str:
+    rows = unmet(path)
+    if not rows:
+        return "figures not yet met: none"
+    out = [f"figures not yet met ({len(rows)}, spec/unmet.yaml):"]
+    for e in rows:
+        out.append(f"  {e['row']:<10} {e['netlist']:<11} {e['measured']}")
     return "\n".join(out)

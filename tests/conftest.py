@@ -43,3 +43,10 @@ def extracted(layouts, build_dir):
     from kusplit.signoff import extract
     return {v: extract.extract(g, f"kusplit_{v}", build_dir / "pex" / v).read_text()
             for v, g in layouts.items()}
+
+
+def pytest_terminal_summary(terminalreporter):
+    """CI prints the one list of figures not yet met (spec/unmet.yaml) after every run."""
+    from kusplit import spec
+    terminalreporter.write_sep("=", "figures not yet met")
+    terminalreporter.write_line(spec.unmet_table())

@@ -4,8 +4,6 @@ One session fixture runs the short campaign (benches/*.cir through ngspice,
 all three variants, typical plus three extreme corners, 10-seed Monte Carlo,
 the planted faults) on all cores; the tests read its results.
 """
-import math
-
 import pytest
 
 from kusplit import spec as S
@@ -13,6 +11,7 @@ from kusplit.sim import campaign, check
 from kusplit.sim.corners import SHORT
 from kusplit.sim.corners import cores
 from kusplit.sim.benches import Q_STRIKE, Q_TOL
+from kusplit.sim.noisepoint import interval_halfwidth
 
 VARIANTS = ("unhardened", "two", "four")
 
@@ -48,34 +47,53 @@ def test_strike_charge_integrates_back_to_71fC(short):
             assert abs(s["q_fc"] * 1e-15 - Q_STRIKE) <= Q_TOL * Q_STRIKE, (v, s["label"], s["q_fc"])
 
 
-@pytest.mark.parametrize("rid", ["energy", "offset", "strike_two"])
-def test_graded_row_passes(checked, rid):
+@pytest.mark.parametrize("rid", ["energy", "noise", "offset", "strike_two"])
+def test_graded_row_passes_unless_listed_unmet(checked, rid):
+    """Every graded row passes on the schematic, except a row on the one list of figures not
+    yet met (spec/unmet.yaml), which must still fail: the day it passes, its entry goes."""
     r = _row(checked, rid)
-    assert r["status"] == "PASS", r
+    if S.is_unmet(rid, "schematic"):
+        assert r["status"] == "FAIL", ("listed as unmet but passes: take it off spec/unmet.yaml", r)
+    else:
+        assert r["status"] == "PASS", r
 
 
-def test_noise_not_significantly_beyond_limit(short):
-    """Statistically justified band: fail only when the 95 % interval lies wholly above
-    the limit (false alarm <= 2.5 % if the true sigma is at the limit)."""
-    lim = S.row(S.load(), "noise")["frozen"]["value"]
+def test_noise_points_counted_and_bounded(short):
+    """Every noise point ran its decisions by count, four levels in two stages about the
+    noise-free trip point, and its 95 % interval is closed and about +-15 %."""
     for v in VARIANTS:
-        for n in short["variants"][v]["noise"]:
+        pts = short["variants"][v]["noise"]
+        assert pts, v
+        for n in pts:
             f = n["fit"]
-            assert f["ci_lo"] <= lim, (v, n["label"], f)
-            assert f["ci_lo"] < f["sigma"] < f["ci_hi"] and not f["ci_open"], f
+            assert f["n"] == campaign.NOISE_DECISIONS and len(n["levels"]) == 4, (v, n["label"])
+            assert not f["ci_open"] and f["ci_lo"] < f["sigma"] < f["ci_hi"], f
+            assert interval_halfwidth(f) < 0.25, (v, n["label"], f)
+            lo = [l["vd_mv"] for l in n["levels"] if l["vd_mv"] < n["trip_mv"]]
+            assert len(lo) == 2, n["levels"]
 
 
-def test_trnoise_sized_from_noise(short):
-    """The transient noise source carries the .noise density: na = en/sqrt(2 NT); its time-rms
-    over ~20000 grid samples lies between sqrt(2/3) na (linear interpolation) and na, with a
-    5 % band for the sampling error (relative sd of an rms of 20000 samples is 0.5 %)."""
+def test_noise_model_sized_from_noise_for_every_device(short):
+    """Each point's noise model holds every noisy device, each with a .noise density along the
+    evaluation; the window opens before the clock edge and closes after the decision."""
     for v in VARIANTS:
-        ac = {a["label"]: a for a in short["variants"][v]["noise_ac"]}
         for n in short["variants"][v]["noise"]:
-            a = ac[n["label"]]
-            assert math.isclose(n["na_mv"], a["na_mv"], rel_tol=1e-9)
-            assert math.sqrt(2 / 3) * 0.95 <= n["vn_rms_ratio"] <= 1.05, n["vn_rms_ratio"]
-            assert 1.0 < a["en_nv"] < 20.0 and 10 < a["tint_ps"] < 500, a
+            m = n["model"]
+            assert len(m["devices"]) == {"unhardened": 17, "two": 21, "four": 29}[v]
+            assert {r["group"] for r in m["devices"]} >= {"input pair", "drain resets", "latch input PMOS",
+                                                          "latch cross-coupled PMOS", "latch output resets"}
+            pair = [r for r in m["devices"] if r["group"] == "input pair"]
+            assert all(1.0 < r["peak_pa"] < 20.0 for r in pair), pair
+            assert m["window_ps"][0] < 0 < m["t_dec_ps"] < m["window_ps"][1]
+
+
+def test_noise_cross_checks_hold(checked):
+    """At the hot corner: the fitted sigma within a factor 1.5 of the impulse-sensitivity
+    estimate, and the input-pair-only run within 1.5 of the input pair's share of it."""
+    x = checked["xchecks"]
+    assert {(c["variant"], c["label"], c["what"]) for c in x} == {
+        ("two", "tt/1.32 V/125 C", "all devices"), ("two", "tt/1.32 V/125 C", "input pair only")}
+    assert all(c["ok"] for c in x), x
 
 
 def test_energy_reports_clock_separately(short):

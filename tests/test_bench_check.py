@@ -35,11 +35,45 @@ def test_each_row_can_fail(tmp_path):
     assert _status(check.rows(_res(rms=10.5), tmp_path), "offset") == "FAIL"
     assert _status(check.rows(_res(out=0.8), tmp_path), "strike_two") == "FAIL"     # 0.8 < 0.9 V
     assert _status(check.rows(_res(sigma=0.7, ci=(0.62, 0.8)), tmp_path), "noise") == "FAIL"
-    # an interval that straddles the limit is graded by the point estimate and named in the notes
-    out = check.rows(_res(sigma=0.55, ci=(0.45, 0.7)), tmp_path)
-    assert _status(out, "noise") == "PASS" and any("straddles" in n for n in out["notes"])
-    assert _status(check.rows(_res(sigma=0.65, ci=(0.55, 0.8)), tmp_path), "noise") == "FAIL"
     assert _status(check.rows(_res(q=70.0), tmp_path), "strike_two") == "FAIL"      # charge off by 1.4 %
+
+
+def test_noise_row_is_graded_by_the_upper_bound(tmp_path):
+    """Met only when the 95 % upper bound of the fitted sigma is under 0.6 mV: just under
+    passes, just over fails, a point estimate under the limit with its bound over it fails, and
+    an interval open at the top fails."""
+    assert _status(check.rows(_res(sigma=0.5, ci=(0.43, 0.599)), tmp_path), "noise") == "PASS"
+    assert _status(check.rows(_res(sigma=0.5, ci=(0.43, 0.601)), tmp_path), "noise") == "FAIL"
+    assert _status(check.rows(_res(sigma=0.55, ci=(0.45, 0.7)), tmp_path), "noise") == "FAIL"
+    r = _res(sigma=0.3, ci=(0.25, 0.36))
+    r["variants"]["two"]["noise"][0]["fit"]["ci_open"] = True
+    assert _status(check.rows(r, tmp_path), "noise") == "FAIL"
+    out = check.rows(_res(sigma=0.5, ci=(0.43, 0.601)), tmp_path)
+    row = [x for x in out["graded"] if x["id"] == "noise"][0]
+    assert row["worst"] == 0.601 and "fitted sigma 0.5" in row["extra"]
+
+
+def _xres(fit_mv, est_mv, pre_mv=None, pair_mv=None):
+    r = _res(sigma=fit_mv, ci=(fit_mv * 0.9, fit_mv * 1.1))
+    n = dict(r["variants"]["two"]["noise"][0])
+    n["isf"] = {"sigma_mv": est_mv, "groups_mv": {"input pair": pair_mv or est_mv * 0.7}}
+    if pre_mv is not None:
+        n["pre"] = {"fit": {"sigma": pre_mv, "ci_lo": pre_mv * 0.9, "ci_hi": pre_mv * 1.1, "n": 320}}
+    r["variants"]["two"] = {**r["variants"]["two"], "noise": [n]}
+    return r
+
+
+def test_noise_cross_check_catches_a_factor_of_two(tmp_path):
+    """Transient figure against the impulse-sensitivity estimate, within a factor 1.5 either
+    way: 1.49 and 1/1.49 pass, 1.51, 1/1.51, 2 and 1/2 fail, and a failed cross-check fails
+    the check; the input-pair-only run is held the same way."""
+    for ratio, ok in ((1.0, True), (1.49, True), (1 / 1.49, True), (1.51, False), (1 / 1.51, False),
+                      (2.0, False), (0.5, False)):
+        out = check.rows(_xres(0.4 * ratio, 0.4), tmp_path)
+        assert [x["ok"] for x in out["xchecks"]] == [ok], (ratio, out["xchecks"])
+    out = check.rows(_xres(0.4, 0.4, pre_mv=0.6, pair_mv=0.28), tmp_path)       # 2.1x: caught
+    assert [x["ok"] for x in out["xchecks"]] == [True, False]
+    assert not check.ok(out)
 
 
 def test_area_read_from_layout_report(tmp_path):

@@ -2,12 +2,15 @@
 
 The layouts are built and extracted with Magic (kit magicrc); DRC, LVS and the separation rule
 on the same layouts are tests/test_layout.py.  The post-layout form of the characterisation campaign then runs on
-the extracted netlists: typical and the three extreme corners, 10-seed Monte Carlo, positive
-strikes, transient noise for the graded two-path variant at typical and ss/1.08 V/125 C.
+the extracted netlists: typical and the four extreme corners, 10-seed Monte Carlo, positive
+strikes, transient noise for the graded two-path variant at typical, ss/1.08 V/125 C and
+tt/1.32 V/125 C (with the cross-checks there).  A graded row on the one list of figures not
+yet met (spec/unmet.yaml) must still fail; every other row must pass.
 """
 
 import pytest
 
+from kusplit import spec as S
 from kusplit.circuit import netlist as nl
 from kusplit.signoff import extract, parasitics
 from kusplit.sim import campaign, check
@@ -40,32 +43,40 @@ def test_device_check_catches_a_missized_device(extracted):
     assert extract.compare("\n".join(lines), nl.write("two")) != []
 
 
-# Open gap, measured on the layout committed here (Magic extraction, energy bench at 1 mV, 1 mV
-# beyond the trip point): the energy per comparison is highest at ff/1.32 V/125 C, where the
-# extracted layouts take 154.5 fJ (two), 162.3 fJ (unhardened) and 166.1 fJ (four) against
-# 150 fJ (at ff/1.32 V/-55 C: 139.6 / 145.8 / 150.4 fJ).  The layout adds 55-75 fJ of wiring to
-# the schematic's 72-84 fJ (docs/layout.md).  The energy rows run every time and report XPASS the
-# day they pass; every other graded row must pass.
-KNOWN_POST_LAYOUT_GAPS = {"energy"}
-ROWS = [pytest.param(r, marks=pytest.mark.xfail(reason="open post-layout gap, see KNOWN_POST_LAYOUT_GAPS"))
-        if r in KNOWN_POST_LAYOUT_GAPS else r for r in ("energy", "noise", "offset", "strike_two")]
+ROWS = ("energy", "noise", "offset", "strike_two")
+
+
+def _expect(r):
+    if S.is_unmet(r["id"], "post-layout"):
+        assert r["status"] == "FAIL", ("listed as unmet but passes: take it off spec/unmet.yaml", r)
+    else:
+        assert r["status"] == "PASS", r
 
 
 @pytest.mark.parametrize("rid", ROWS)
-def test_two_path_post_layout_row_passes(post, build_dir, rid):
+def test_two_path_post_layout_row(post, build_dir, rid):
     """The signed-off comparator is the extracted two-path layout (the brief: it works when the
     extracted two-path comparator still meets the table): every graded row at the CI corners."""
     two = {**post, "variants": {"two": post["variants"]["two"]}}
     out = check.rows(two, build_dir / "layout")
-    r = [r for r in out["graded"] if r["id"] == rid][0]
-    assert r["status"] == "PASS", (r, out["notes"])
+    _expect([r for r in out["graded"] if r["id"] == rid][0])
 
 
 @pytest.mark.parametrize("rid", ROWS)
-def test_post_layout_row_passes_for_every_variant(post, build_dir, rid):
+def test_post_layout_row_for_every_variant(post, build_dir, rid):
     out = check.rows(post, build_dir / "layout")
-    r = [r for r in out["graded"] if r["id"] == rid][0]
-    assert r["status"] == "PASS", (r, out["notes"])
+    _expect([r for r in out["graded"] if r["id"] == rid][0])
+
+
+def test_post_layout_noise_simulated_the_extracted_devices(post):
+    """The noise model of every post-layout point was built from the extracted netlist (its
+    devices are Magic's instances, fingers merged), and the cross-checks hold there."""
+    for n in post["variants"]["two"]["noise"]:
+        inst = [i for r in n["model"]["devices"] for i in r["instances"]]
+        assert inst and not any(i.upper().startswith("XM") for i in inst), inst[:5]
+        assert max(len(r["instances"]) for r in n["model"]["devices"]) >= 4      # input pair fingers
+    out = check.rows(post)
+    assert [(x["what"], x["ok"]) for x in out["xchecks"]] == [("all devices", True), ("input pair only", True)]
 
 
 def test_post_layout_area_row_passes(post, build_dir):

@@ -59,3 +59,18 @@ def test_spec_prints_brief_beside_frozen(capsys):
     for rid in spec.GRADED_IDS:
         line = next(l for l in out.splitlines() if l.startswith(rid))
         assert line.count("<=") + line.count(">=") == 2
+
+
+def test_unmet_list_is_one_list_of_graded_rows(tmp_path):
+    rows = spec.unmet()
+    assert all(r["row"] in spec.GRADED_IDS and r["netlist"] in spec.NETLISTS for r in rows)
+    assert "figures not yet met" in spec.unmet_table()
+    for bad in ("unmet:\n  - {row: speed, netlist: schematic, measured: x}\n",
+                "unmet:\n  - {row: noise, netlist: layout, measured: x}\n",
+                "unmet:\n  - {row: noise, netlist: schematic}\n",
+                "unmet:\n  - {row: noise, netlist: schematic, measured: x}\n"
+                "  - {row: noise, netlist: schematic, measured: y}\n"):
+        f = tmp_path / "u.yaml"
+        f.write_text(bad)
+        with pytest.raises(spec.SpecError):
+            spec.unmet(f)

@@ -41,6 +41,7 @@ class Device:
     l_um: float
     ng: int
     path: int | None = None   # tail path / slice index, None if shared by all
+    key: str = ""             # row of the sizing table (kusplit.circuit.sizing.SIZING)
 
     @property
     def nets(self):
@@ -63,7 +64,7 @@ def devices(variant: str = "unhardened", split: str = "slice", sizing: dict = SI
         sz: Size = sizing[key]
         w = sz.w_um / n if (sz.split and path is not None) else sz.w_um
         return Device(name, d, g, s, b, sz.model, round(w, 4), sz.l_um,
-                      _fingers(w, sz.finger_um), path)
+                      _fingers(w, sz.finger_um), path, key)
 
     out: list[Device] = []
     for k in range(n):

@@ -24,7 +24,7 @@ from . import ngspice as ng
 Q_STRIKE = 71e-15       # C, the brief's deposited charge
 Q_TOL = 0.01            # the strike bench fails unless it integrates back within 1 %
 TAU_F = 100e-12         # s; tau_r = tau_f/5 (see docs/datasheet-*.md for the reason)
-NT_NOISE = 4.9731e-12   # s, trnoise grid, incommensurate with the clock edges
+NT_NOISE = 4.9731e-12   # s, the previous bench's trnoise grid, incommensurate with the clock edges
 FAULTS = ("merged", "mn1_finger")
 
 
@@ -44,6 +44,8 @@ def use_netlists(netlists: dict | None) -> None:
 
 
 def netlist(variant: str, fault: str | None = None) -> str:
+    """The netlist the benches simulate: the schematic, an extracted layout (use_netlists) or a
+    planted fault (an edit of the schematic)."""
     if fault is None:
         return _SOURCE[variant] if variant in _SOURCE else nl.write(variant)
     if fault == "merged":
@@ -59,6 +61,9 @@ def netlist(variant: str, fault: str | None = None) -> str:
         line = f"{m.group(1)} {m.group(2)} w={w:g}u {m.group(4)} ng={int(m.group(5)) - 1}"
         return text[:m.start()] + line + text[m.end():]
     raise BenchError(f"unknown fault '{fault}' (choose one of: {', '.join(FAULTS)})")
+
+
+netlist_ = netlist
 
 
 def energy(variant, op: ng.OpPoint, work: Path, fault=None, ncyc: int = 4) -> dict:
@@ -105,16 +110,20 @@ def noise_ac(variant, op: ng.OpPoint, work: Path, fault=None) -> dict:
             "spectrum": str(Path(work) / "noise_spectrum.txt")}
 
 
-def noise_tran(variant, op: ng.OpPoint, work: Path, vd_mv: float, na_mv: float, ncyc: int,
-               fault=None) -> dict:
+def noise_trnoise(variant, op: ng.OpPoint, work: Path, vd_mv: float, na_mv: float, ncyc: int,
+                  fault=None, netlist: str | None = None) -> dict:
+    """The previous noise bench (benches/noise_trnoise.cir): TRNOISE on the two inputs only,
+    sized from noise_ac (); not reproducible (ngspice 45 ignores every seed of TRNOISE).  Kept
+    for the one-run comparison with the present bench, never graded."""
     op = ng.OpPoint(op.corner, op.vdd, op.temp,
                     params={**op.params, "vd": f"{vd_mv:.6g}m", "na": f"{na_mv:.6g}m",
                             "nt": f"{NT_NOISE:g}", "ncyc": ncyc})
-    r = ng.run("noise_tran.cir", work, netlist(variant, fault), op)
+    text = netlist if netlist is not None else netlist_(variant, fault)
+    r = ng.run("noise_trnoise.cir", work, text, op)
     if int(r["n_tot"]) != ncyc:
-        raise BenchError(f"noise_tran: {int(r['n_tot'])} decisions read, {ncyc} asked")
+        raise BenchError(f"noise_trnoise: {int(r['n_tot'])} decisions read, {ncyc} asked")
     return {"vd_mv": vd_mv, "n_one": int(r["n_one"]), "n_tot": int(r["n_tot"]),
-            "vn_rms_mv": r["vn_rms"] * 1e3}
+            "vn_rms_mv": r["vn_rms"] * 1e3, "cpu_s": r["cpu_s"]}
 
 
 def offset(variant, op: ng.OpPoint, work: Path, fault=None) -> dict:

@@ -1,12 +1,19 @@
 """The characterisation campaign: every bench, every variant, short or full form.
 
-Short form (CI): energy, strikes (+/-) and the .noise screen at the four
-SHORT points; transient noise at typical for every variant and at the two
-extreme corners for the two-path variant; 10-seed Monte Carlo offset at
-typical; the planted faults.  Full form: energy, strikes and the .noise screen
-over the 45-point grid; transient noise at typical (more decisions), at the
-extremes and at the 4 grid points with the largest .noise estimate per
-variant; 40-seed Monte Carlo offset at typical and the two extremes.
+Short form (CI): energy, strikes (+/-) and the .noise screen at the five SHORT points;
+transient noise at typical for every variant and, for the two-path variant, at the extreme
+corners and the hot corner tt/1.32 V/125 C (with the cross-checks there: input pair alone and
+the impulse-sensitivity estimate); 10-seed Monte Carlo offset at typical; the planted faults.
+Post-layout CI form: the same on the extracted layouts, transient noise for the graded
+two-path variant at typical, ss/1.08 V/125 C and tt/1.32 V/125 C (cross-checks at the last).
+Full form: energy, strikes and the .noise screen over the 45-point grid; transient noise at
+typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with the largest
+.noise estimate per variant (cross-checks, and the previous TRNOISE bench for comparison, at
+the hot corner); 40-seed Monte Carlo offset at typical and the two extremes.
+
+Transient noise (kusplit.sim.noisepoint): NOISE_DECISIONS decisions at every point, by count:
+a 95 % interval of about +-15 %, so that a point passes only with its upper bound under the
+limit (96 decisions gave +-35 %: the typical points, at 0.45 mV, had upper bounds over 0.6 mV).
 
 Results: build/bench/results-<form>.json and build/bench/results.json (latest).
 """
@@ -22,25 +29,22 @@ import numpy as np
 from ..circuit import netlist as nl
 from . import benches as B
 from . import ngspice as ng
-from .corners import GRID, HOT, SHORT, TYPICAL, Pool, label, tag
-from .fit import probit
+from .corners import GRID, HOT, HOT_CORNERS, SHORT, TYPICAL, Pool, label, tag
+from .noisepoint import NoisePoint
 
-LEVELS = (-1.2, -0.4, 0.4, 1.2)       # noise input levels, in units of the .noise estimate
+NOISE_DECISIONS = 320       # decisions per noise point
 FORMS = {
-    "short": dict(points=SHORT, noise_cyc=24, noise_cyc_typ=24, noise_extra=0,
-                  noise_two_only_extremes=True, mc_points=(TYPICAL,), mc_seeds=10,
-                  fault_seeds=10),
+    "short": dict(points=SHORT, noise={"two": (TYPICAL,) + SHORT[1:3] + (HOT,)},
+                  noise_all=(TYPICAL,), xcheck={("two", HOT)}, trnoise=False,
+                  noise_extra=0, mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10),
     # post-layout CI form: the short corners; transient noise only for the graded two-path
-    # variant, at typical, ss/1.08 V/125 C and tt/1.32 V/125 C (the hot, high-supply corners are
-    # where the schematic's noise is worst); no negative strikes (compared, not graded: the
-    # schematic run reports them)
-    "post": dict(points=SHORT, noise_cyc=24, noise_cyc_typ=24, noise_extra=0,
-                 noise_two_only_extremes=True, mc_points=(TYPICAL,), mc_seeds=10,
-                 fault_seeds=10, noise_variants=("two",), noise_points=SHORT[:2] + (HOT,),
-                 neg_strikes=False),
-    "full": dict(points=GRID, noise_cyc=100, noise_cyc_typ=100, noise_extra=4,
-                 noise_two_only_extremes=False, mc_points=SHORT[:3], mc_seeds=40,
-                 fault_seeds=10),
+    # variant; no negative strikes (compared, not graded: the schematic run reports them)
+    "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT)}, noise_all=(),
+                 xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
+                 mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False),
+    "full": dict(points=GRID, noise={v: SHORT[:3] + HOT_CORNERS for v in nl.VARIANTS},
+                 noise_all=(), xcheck={(v, HOT) for v in nl.VARIANTS}, trnoise=True,
+                 noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10),
 }
 RESULTS = Path("build") / "bench"
 
@@ -75,9 +79,10 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
 
     # ---- stage 1: .noise screen (cheap), chooses the transient-noise points --------------
     pool = Pool(workers, quiet)
-    extra = [p for p in cfg.get("noise_points", ()) if p not in cfg["points"]]
     for v in variants:
-        for pt in tuple(cfg["points"]) + tuple(extra):
+        npts = tuple(cfg["noise"].get(v, ())) + tuple(cfg["noise_all"])
+        extra = tuple(dict.fromkeys(p for p in npts if p not in cfg["points"]))
+        for pt in tuple(cfg["points"]) + extra:
             def job(v=v, pt=pt):
                 r = B.noise_ac(v, _op(pt), work / v / "noise_ac" / tag(pt))
                 R[v]["noise_ac"].append({**_pt(pt), **r})
@@ -86,46 +91,33 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     res["errors"] += pool.failed
 
     # ---- stage 2: everything else -----------------------------------------------------
-    # Transient noise: first the noise-free trip point (the systematic offset, offset bench
-    # without mismatch), then the input levels centred on it: the noise is the width of the
-    # transition, not its position (levels centred on 0 V missed a 0.9 mV layout offset and
-    # left the fit almost without information).  The trip point is also measured at typical
-    # for every variant (reported as the systematic offset).
+    # Transient noise (noisepoint): the noise-free trip point (offset bench without mismatch),
+    # the noise model along the evaluation at it, then decisions in two stages about it.  The
+    # trip point is also measured at typical for every variant (reported as systematic offset).
     pool = Pool(workers, quiet)
-    noise_lv = {}
+    points = {}
+    source = "pex" if netlists is not None else "sch"
     for v in variants:
         ac = {(r["corner"], r["vdd"], r["temp"]): r for r in R[v]["noise_ac"]}
-        npts = [TYPICAL]
-        if v == "two" or not cfg["noise_two_only_extremes"]:
-            npts += [p for p in SHORT[1:3]]
-        if "noise_variants" in cfg:
-            npts = list(cfg["noise_points"]) if v in cfg["noise_variants"] else []
+        npts = list(cfg["noise"].get(v, ())) + [p for p in cfg["noise_all"]
+                                                 if p not in cfg["noise"].get(v, ())]
         if cfg["noise_extra"]:
             worst = sorted(ac, key=lambda p: -ac[p]["sigma_est_mv"])
             npts += [p for p in worst if p not in npts][:cfg["noise_extra"]]
-        npts = [p for p in npts if p in ac]
-        for pt in npts + ([TYPICAL] if TYPICAL not in npts else []):
-            def tjob(v=v, pt=pt):
-                r = B.offset(v, _op(pt), work / v / "trip" / tag(pt))
-                R[v]["trip"].append({**_pt(pt), "vos_mv": r["vos_mv"]})
-                return r["vos_mv"]
-            def levels(trip, v=v, pt=pt, ac=ac, npts=tuple(npts)):
-                if pt not in npts:
-                    return []
-                ncyc = cfg["noise_cyc_typ"] if pt == TYPICAL else cfg["noise_cyc"]
-                a = ac[pt]
-                lv = [round(trip + f * a["sigma_est_mv"], 4) for f in LEVELS]
-                noise_lv[(v, pt)] = {"levels": [], "na_mv": a["na_mv"], "ncyc": ncyc, "vd_mv": lv,
-                                     "trip_mv": trip}
-                jobs = []
-                for i, vd in enumerate(lv):
-                    def job(v=v, pt=pt, vd=vd, i=i, ncyc=ncyc, na=a["na_mv"]):
-                        r = B.noise_tran(v, _op(pt), work / v / "noise" / f"{tag(pt)}_l{i}", vd, na, ncyc)
-                        noise_lv[(v, pt)]["levels"].append(r)
-                        return r
-                    jobs.append((f"noise {v} {tag(pt)} vd={vd:.3g} mV", job))
-                return jobs
-            pool.add(f"trip {v} {tag(pt)}", tjob, then=levels)
+        for pt in npts:
+            if pt not in ac:
+                continue
+            x = (v, pt) in cfg["xcheck"]
+            npnt = NoisePoint(v, pt, NOISE_DECISIONS, work / v / "noise" / tag(pt), ac[pt], source,
+                              pre=x, isf=x, trnoise=x and cfg["trnoise"])
+            points[(v, pt)] = npnt
+            for job in npnt.jobs():
+                pool.add(*job)
+        if TYPICAL not in npts:
+            def tjob(v=v):
+                r = B.offset(v, _op(TYPICAL), work / v / "trip" / tag(TYPICAL))
+                R[v]["trip"].append({**_pt(TYPICAL), "vos_mv": r["vos_mv"]})
+            pool.add(f"trip {v} {tag(TYPICAL)}", tjob)
 
         for pt in cfg["points"]:
             def ejob(v=v, pt=pt):
@@ -163,15 +155,11 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     res["errors"] += pool.failed
 
     # ---- reduce -------------------------------------------------------------------------
-    for (v, pt), d in noise_lv.items():
-        lv = sorted(d["levels"], key=lambda r: r["vd_mv"])
-        entry = {**_pt(pt), "na_mv": d["na_mv"], "ncyc": d["ncyc"], "levels": lv,
-                 "trip_mv": d["trip_mv"]}
-        if len(lv) == len(LEVELS):
-            entry["fit"] = probit([r["vd_mv"] for r in lv], [r["n_one"] for r in lv],
-                                  [r["n_tot"] for r in lv])
-            entry["vn_rms_ratio"] = float(np.mean([r["vn_rms_mv"] for r in lv]) / d["na_mv"])
-        R[v]["noise"].append(entry)
+    for (v, pt), npnt in points.items():
+        r = npnt.result()
+        R[v]["noise"].append({**_pt(pt), **r})
+        if r.get("trip_mv") is not None:
+            R[v]["trip"].append({**_pt(pt), "vos_mv": r["trip_mv"]})
     for v in variants:
         for o in R[v]["offset"]:
             _offset_stats(o)

@@ -20,6 +20,7 @@ TYPICAL = ("tt", kit.VDD_NOM, kit.T_NOM)
 SHORT = (TYPICAL, ("ss", kit.VDD_MIN, kit.T_MAX), ("ff", kit.VDD_MAX, kit.T_MIN),
          ("ss", kit.VDD_MIN, kit.T_MIN), ("ff", kit.VDD_MAX, kit.T_MAX))
 HOT = ("tt", kit.VDD_MAX, kit.T_MAX)        # where the schematic's noise is worst
+HOT_CORNERS = tuple((c, kit.VDD_MAX, kit.T_MAX) for c in kit.CORNERS)   # every corner at 1.32 V/125 C
 GRID = tuple((c, v, t) for c in kit.CORNERS for v in (kit.VDD_MIN, kit.VDD_NOM, kit.VDD_MAX)
              for t in (kit.T_MIN, kit.T_NOM, kit.T_MAX))
 

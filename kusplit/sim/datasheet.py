@@ -13,9 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .. import spec as S  # noqa: E402
-from ..circuit.sizing import SIZING  # noqa: E402
 from . import check as C  # noqa: E402
-from .benches import NT_NOISE, Q_STRIKE, TAU_F  # noqa: E402
+from .benches import Q_STRIKE, TAU_F  # noqa: E402
 from .fit import phi_cdf  # noqa: E402
 
 DOCS = Path("docs")
@@ -92,27 +91,195 @@ def plot_offset(d, v, out: Path):
     return True
 
 
-def plot_noise(d, v, out: Path):
-    n = _typ([x for x in d["noise"] if "fit" in x])
-    if not n:
+def _xpoint(d):
+    """The noise point with the cross-checks (impulse sensitivity), else the worst one."""
+    pts = [x for x in d["noise"] if "fit" in x]
+    x = [p for p in pts if "isf" in p]
+    return x[0] if x else (max(pts, key=lambda p: p["fit"]["ci_hi"]) if pts else None)
+
+
+def plot_noise(d, v, out: Path, d_post=None):
+    """P('1') against the input at the cross-check point, schematic (and post-layout)."""
+    runs = [("schematic", _xpoint(d))] + ([("post-layout", _xpoint(d_post))] if d_post else [])
+    runs = [(w, n) for w, n in runs if n]
+    if not runs:
         return False
-    f = n["fit"]
-    x = np.array([l_["vd_mv"] for l_ in n["levels"]])
-    p = np.array([l_["n_one"] / l_["n_tot"] for l_ in n["levels"]])
-    xs = np.linspace(x.min() * 1.6, x.max() * 1.6, 200)
-    fig, ax = plt.subplots(figsize=(5, 3))
-    ax.plot(x, p, "o", label=f"{int(f['n'])} decisions")
-    ax.plot(xs, phi_cdf((xs - f["mu"]) / f["sigma"]), "-",
-            label=f"Gaussian CDF: sigma {f['sigma']:.3f} mV [{f['ci_lo']:.3f}, {f['ci_hi']:.3f}]")
+    fig, ax = plt.subplots(figsize=(5.5, 3.2))
+    for c, (what, n) in enumerate(runs):
+        for key, mk, name in (("", "o", "all devices"), ("pre", "s", "input pair only")):
+            m = n if key == "" else n.get(key)
+            if not m or "fit" not in m:
+                continue
+            f = m["fit"]
+            x = np.array([l_["vd_mv"] for l_ in m["levels"]])
+            p = np.array([l_["n_one"] / l_["n_tot"] for l_ in m["levels"]])
+            xs = np.linspace(f["mu"] - 3 * f["sigma"], f["mu"] + 3 * f["sigma"], 200)
+            col = f"C{2 * c + (key == 'pre')}"
+            ax.plot(x, p, mk, color=col, ms=4)
+            ax.plot(xs, phi_cdf((xs - f["mu"]) / f["sigma"]), "-", color=col, lw=1,
+                    label=f"{what} @ {n['label']}, {name}: {f['sigma']:.3f} mV "
+                          f"[{f['ci_lo']:.3f}, {f['ci_hi']:.3f}], {f['n']} dec.")
     ax.set_xlabel("differential input (mV)")
     ax.set_ylabel("P(decision = 1)")
-    ax.set_title(f"{v}: transient noise at {n['label']}", fontsize=8)
-    ax.legend(fontsize=7)
+    ax.set_title(f"{v}: transient noise (Gaussian CDF fits, 95 % intervals)", fontsize=8)
+    ax.legend(fontsize=5.5, loc="upper left")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out, dpi=DPI)
     plt.close(fig)
     return True
+
+
+def plot_isf(d, v, out: Path, d_post=None):
+    """Density and impulse sensitivity along the evaluation, per device group."""
+    n = _xpoint(d_post) if d_post else None
+    n = n if n and "isf" in n else _xpoint(d)
+    if not n or "isf" not in n or "model" not in n:
+        return False
+    isf = n["isf"]
+    taus = np.array(isf["taus_ps"])
+    rows = {r["name"]: r for r in n["model"]["devices"]}
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    seen = {}
+    for name, h in isf["h_mv_per_fc"].items():
+        g = rows[name]["group"]
+        if isf["groups_mv"].get(g, 0) < 0.01 or g in seen:
+            continue
+        seen[g] = len(seen)
+        ax[1].plot(taus, np.abs(h), color=f"C{seen[g]}", lw=1, label=f"{g} ({name})")
+        dens = n["model"]["density_pa"][name]
+        ax[0].plot(n["model"]["t_ps"], dens, color=f"C{seen[g]}", lw=1, label=f"{g} ({name})")
+    ax[0].set_ylabel("drain noise (pA/rtHz, 1 GHz)")
+    ax[1].set_ylabel("|h| (mV per fC)")
+    ax[1].set_yscale("log")
+    ax[1].set_ylim(1e-4, None)
+    ax[1].set_xlabel("time after the clock edge (ps); shaded: noise window")
+    for a_ in ax:
+        a_.axvspan(*n["model"]["window_ps"], color="0.92")
+        a_.grid(alpha=0.3)
+    ax[0].legend(fontsize=5.5, ncol=2)
+    ax[0].set_title(f"{v} {'post-layout' if d_post and n is _xpoint(d_post) else 'schematic'} @ "
+                    f"{n['label']}: noise model and impulse sensitivity", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+    return True
+
+
+def noise_section(v, d, pngs, d_post=None) -> list[str]:
+    """The noise model, every graded point with its 95 % interval, each device group's
+    contribution, the cross-checks, and what the model leaves out."""
+    L = ["", "## Input-referred noise", "",
+         "Every device whose drain and source differ carries a drain-source noise current in the "
+         "bench (never in the block): white on a grid NT, its rms at each sample sqrt(S(t)/(2 NT)), "
+         "with S(t) the device's own one-sided drain-current density from `.noise` at 1 GHz at its "
+         "terminal voltages at time t of the noise-free evaluation (benches/noise_traj.cir, "
+         "benches/noise_dev.cir: one isolated copy of the device per 10 ps, its per-device summary).  "
+         "That is the trnoise sizing na = en/sqrt(2 NT) with an envelope that follows each device "
+         "along the evaluation, so the input pair, the drain resets (their kT/C as they open), the "
+         "latch input PMOS, the cross-coupled pairs, the equaliser, the output resets (kT/C on the "
+         "outputs), the tail switches and resets and the clock inverter all add their noise where "
+         "they have it.  The samples come from a seeded generator (numpy PCG64, root seed and the "
+         "point's name; ngspice 45's TRNOISE ignores every seed) through an XSPICE file source "
+         "with a breakpoint on every sample (benches/noise_tran.cir): the same command gives the "
+         "same decisions, bit for bit.  Noise is on in a window of each evaluation, from 300 ps "
+         "before the clock edge to 200 ps after the decision of a 1 mV input.  The figure graded "
+         "is the 95 % upper bound of the sigma of a Gaussian CDF fitted (maximum likelihood, "
+         "profile-likelihood interval) to P('1') over four levels placed in two stages about the "
+         "noise-free trip point; the row is met only when that bound is under the limit.", ""]
+    for what, dd in (("schematic", d), ("post-layout", d_post)):
+        if not dd:
+            continue
+        pts = [n for n in dd["noise"] if "fit" in n]
+        if not pts:
+            continue
+        L += [f"Graded points, {what}:", "",
+              "| corner | trip (mV) | window (ps) | NT (ps) | decisions | levels (mV) | fitted sigma (mV) "
+              "| 95 % interval (mV) | upper bound | CPU (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for n in pts:
+            f, m = n["fit"], n.get("model", {})
+            win = m.get("window_ps", [float("nan")] * 2)
+            lv = ", ".join(f"{x['vd_mv']:+.2f}" for x in n["levels"])
+            L.append(f"| {n['label']} | {n['trip_mv']:+.3f} | {win[0]:.0f} to {win[1]:.0f} | "
+                     f"{m.get('nt_ps', float('nan')):.2f} | {f['n']} | {lv} | {f['sigma']:.3f} | "
+                     f"{f['ci_lo']:.3f}-{f['ci_hi']:.3f} | {'**' if f['ci_hi'] > 0.6 else ''}"
+                     f"{f['ci_hi']:.3f}{'**' if f['ci_hi'] > 0.6 else ''} | {n.get('cpu_s', 0):.0f} |")
+        L.append("")
+        for n in pts:
+            if "isf" not in n:
+                continue
+            isf = n["isf"]
+            rows = {r["name"]: r for r in n["model"]["devices"]}
+            L += [f"Contributions, {what} @ {n['label']} (impulse-sensitivity estimate: each device's "
+                  "sensitivity h(tau) of the decision to a charge on it, benches/noise_isf.cir, "
+                  "sigma^2 = sum of integral S/2 h^2; the groups add in power):", "",
+                  "| group | devices | peak density (pA/rtHz) | contribution (mV) | share of the variance |",
+                  "|---|---|---|---|---|"]
+            tot = isf["sigma_mv"] ** 2
+            for g, mv in sorted(isf["groups_mv"].items(), key=lambda x: -x[1]):
+                devs = [nm for nm, r in rows.items() if r["group"] == g]
+                pk = max(rows[nm]["peak_pa"] for nm in devs)
+                L.append(f"| {g} | {', '.join(devs)} | {pk:.2f} | {mv:.3f} | {mv * mv / tot * 100:.1f} % |")
+            L.append(f"| **all** | {len(rows)} devices | | **{isf['sigma_mv']:.3f}** | 100 % |")
+            L += ["", "| cross-check | transient noise (mV) | estimate (mV) | ratio |", "|---|---|---|---|",
+                  f"| all devices | {n['fit']['sigma']:.3f} [{n['fit']['ci_lo']:.3f}, {n['fit']['ci_hi']:.3f}] | "
+                  f"{isf['sigma_mv']:.3f} (impulse sensitivity) | {n['fit']['sigma'] / isf['sigma_mv']:.2f} |"]
+            if "pre" in n:
+                p = n["pre"]["fit"]
+                ip = isf["groups_mv"]["input pair"]
+                L.append(f"| input pair only (the previous bench's model) | {p['sigma']:.3f} "
+                         f"[{p['ci_lo']:.3f}, {p['ci_hi']:.3f}] | {ip:.3f} (impulse sensitivity) | {p['sigma'] / ip:.2f} |")
+            if "trnoise" in n:
+                t = n["trnoise"]["fit"]
+                ip = isf["groups_mv"]["input pair"]
+                L.append(f"| previous bench (TRNOISE on the inputs, not reproducible), same run | "
+                         f"{t['sigma']:.3f} [{t['ci_lo']:.3f}, {t['ci_hi']:.3f}] | {ip:.3f} | "
+                         f"{t['sigma'] / ip:.2f} |")
+            sh = isf.get("outside_window", {})
+            L += ["", f"Share of the estimate within 50 ps of the window's start: {sh.get('start', 0):.1e}; "
+                  f"within 50 ps of the observation time: {sh.get('end', 0):.1e}.  CPU of the estimate "
+                  f"({len(rows)} devices x {len(isf['taus_ps'])} impulse times): {isf['cpu_s']:.0f} s.", ""]
+            if "trnoise" in n:
+                tn, nw = n["trnoise"], n
+                per_old = tn["cpu_s"] / tn["fit"]["n"]
+                per_new = nw["cpu_s"] / nw["fit"]["n"]
+                L += [f"CPU in one run at this point: previous bench {per_old:.3f} s per decision "
+                      f"({tn['fit']['n']} decisions, 4 fixed levels, 95 % interval "
+                      f"{tn['fit']['ci_lo'] / tn['fit']['sigma'] - 1:+.0%}/{tn['fit']['ci_hi'] / tn['fit']['sigma'] - 1:+.0%}); "
+                      f"this bench {per_new:.3f} s per decision ({nw['fit']['n']} decisions, "
+                      f"{nw['fit']['ci_lo'] / nw['fit']['sigma'] - 1:+.0%}/{nw['fit']['ci_hi'] / nw['fit']['sigma'] - 1:+.0%}): "
+                      f"a ratio of {per_old / per_new:.1f} per decision.", ""]
+            L += ["Noise model at this point (drain-current density at 1 GHz, at its peak along the "
+                  "evaluation; its ratio at 100 MHz and at 10 GHz to that value):", "",
+                  "| device | group | W/L (um), fingers | drain, gate, source | peak (pA/rtHz) | at (ps) | "
+                  "100 MHz / 1 GHz | 10 GHz / 1 GHz | contribution (mV) |", "|---|---|---|---|---|---|---|---|---|"]
+            for r in n["model"]["devices"]:
+                L.append(f"| {r['name']} | {r['group']} | {r['w_um']:g}/{r['l_um']:g}, {r['nf']} | "
+                         f"{r['d']}, {r['g']}, {r['s']} | {r['peak_pa']:.2f} | {r['t_peak_ps']:.0f} | "
+                         f"{r['r100m']:.2f} | {r['r10g']:.2f} | {isf['devices_mv'].get(r['name'], 0):.3f} |")
+            L.append("")
+    if "isf" in pngs:
+        L += [f"![noise model and impulse sensitivity](datasheet-{v}-isf.png)", ""]
+    if "noise" in pngs:
+        L += [f"![noise](datasheet-{v}-noise.png)", ""]
+    L += ["What the model leaves out: flicker noise below the sizing frequency (the density is "
+          "taken at 1 GHz; the 100 MHz / 1 GHz column shows how much 1/f adds there, and lower "
+          "frequencies act as a slowly wandering offset, which the offset row holds); the induced "
+          "gate noise and the gate resistance noise are counted as drain current with the gate "
+          "held (as `.noise` of the isolated device gives them), not as a current into the gate "
+          "node, and their correlation with the channel noise is dropped; the extracted layout "
+          "has no wiring resistance (Magic extracts capacitance only), so no resistor noise; "
+          "the devices' noise outside the window (the share at the window's edges above is the "
+          "check); the densities are those of the noise-free trajectory at the trip point, which "
+          "after the decision no longer describe the winning and losing sides (noise then cannot "
+          "change the decision).", "",
+          ".noise screen at every corner measured (one input device at the integration operating "
+          "point, benches/noise_ac.cir; the integrator estimate of the input pair alone, used to "
+          "choose the points and place the first levels):", "",
+          "| corner | en (nV/rtHz) | t_int (ps) | estimate (mV) |", "|---|---|---|---|"]
+    for a in d["noise_ac"]:
+        L.append(f"| {a['label']} | {a['en_nv']:.2f} | {a['tint_ps']:.0f} | {a['sigma_est_mv']:.3f} |")
+    return L
 
 
 def plot_energy(d, v, out: Path):
@@ -154,7 +321,9 @@ def write(res: dict, docs: Path = DOCS, layout_root: Path = C.LAYOUT, res_post: 
                           layout_root)["graded"]
         chk = C.rows(res, layout_root)
         pngs = {}
-        for kind, fn in (("offset", plot_offset), ("noise", plot_noise), ("energy", plot_energy)):
+        dp = res_post["variants"].get(v) if res_post else None
+        for kind, fn in (("offset", plot_offset), ("noise", lambda d_, v_, p_: plot_noise(d_, v_, p_, dp)),
+                         ("isf", lambda d_, v_, p_: plot_isf(d_, v_, p_, dp)), ("energy", plot_energy)):
             p = docs / f"datasheet-{v}-{kind}.png"
             if fn(d, v, p):
                 pngs[kind] = p
@@ -206,37 +375,7 @@ def _markdown(res, v, d, own, chk, pngs, spec, post=None, res_post=None):
         L.append(f"| {e['label']} | {e['e_fj']:.1f} | {e['e_clk_fj']:.1f} | {e['e_clk_vi_fj']:.1f} |")
     if "energy" in pngs:
         L += ["", f"![energy](datasheet-{v}-energy.png)"]
-    s = SIZING["MIN"]
-    L += ["", "## Input-referred noise", "",
-          f".noise of one input device ({s.w_um:g}/{s.l_um:g} um, the pair's side) biased at the "
-          "integration operating point read from a transient (benches/noise_ac.cir): spot density "
-          "en at 1 GHz.  Each input gets a trnoise source of rms na = en/sqrt(2 NT) on the grid "
-          f"NT = {NT_NOISE*1e12:.4g} ps, so the pair's differential density is sqrt(2) en.  "
-          "The estimate sqrt(2 en^2/(2 t_int)) is the ideal integrator over t_int (edge to a 0.4 V "
-          "drain drop).  The figure is the sigma of a Gaussian CDF fitted (maximum likelihood) to "
-          "P('1') over four input levels centred on the noise-free trip point (systematic offset, "
-          "Offset section), with the 95 % profile-likelihood interval.  Only the "
-          "input pair's noise is modelled (the latch and reset devices add none in trnoise).", "",
-          "| corner | en .noise (nV/rtHz) | t_int (ps) | estimate (mV) | trnoise na (mV) | "
-          "trnoise rms/na | decisions | fitted sigma (mV) | 95 % interval |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    ac = {a["label"]: a for a in d["noise_ac"]}
-    for n in d["noise"]:
-        a = ac.get(n["label"], {})
-        if "fit" not in n:
-            continue
-        f = n["fit"]
-        L.append(f"| {n['label']} | {a.get('en_nv', float('nan')):.2f} | {a.get('tint_ps', float('nan')):.0f} | "
-                 f"{a.get('sigma_est_mv', float('nan')):.3f} | {n['na_mv']:.3f} | {n['vn_rms_ratio']:.3f} | "
-                 f"{f['n']} | {f['sigma']:.3f} | {f['ci_lo']:.3f}-{f['ci_hi']:.3f} |")
-    L += ["", "trnoise rms/na: the time-rms of the linearly interpolated trnoise waveform over na; "
-          "sqrt(2/3) = 0.816 if ngspice sampled only between grid points, 1 at grid points only.", "",
-          ".noise screen at every corner measured (no transient):", "",
-          "| corner | en (nV/rtHz) | t_int (ps) | estimate (mV) |", "|---|---|---|---|"]
-    for a in d["noise_ac"]:
-        L.append(f"| {a['label']} | {a['en_nv']:.2f} | {a['tint_ps']:.0f} | {a['sigma_est_mv']:.3f} |")
-    if "noise" in pngs:
-        L += ["", f"![noise](datasheet-{v}-noise.png)"]
+    L += noise_section(v, d, pngs, res_post["variants"].get(v) if res_post else None)
     L += ["", "## Offset (Monte Carlo)", "",
           "Fixed seeds 1..N, `.lib cornerMOSlv.lib mos_<corner>_mismatch` with `.options seed=N`, one "
           "ngspice run per sample; the trip point by successive approximation over +-40 mV (14 steps) in one "

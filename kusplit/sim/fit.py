@@ -1,8 +1,8 @@
 """Probit fit: P('1' | vd) = Phi((vd - mu)/sigma) by maximum likelihood (numpy only).
 
-The 95 % interval of sigma is the profile-likelihood interval: every sigma on a
-fine grid whose best log-likelihood (over mu) lies within chi2(1, 0.95)/2 =
-1.92 of the maximum.
+The 95 % interval of sigma is the profile-likelihood interval: every sigma whose
+best log-likelihood (over mu) lies within chi2(1, 0.95)/2 = 1.92 of the maximum;
+its ends are found on a grid and then by bisection between grid points.
 """
 from __future__ import annotations
 
@@ -69,9 +69,24 @@ def probit(x, k, n) -> dict:
             hi = b
     sigma = math.exp((lo + hi) / 2)
     mu, llmax = _best_mu(x, k, n, sigma, mus)
-    inside = sigmas[prof >= llmax - CHI2_1_95 / 2]
-    ci_lo = float(inside.min()) if len(inside) else sigma
-    ci_hi = float(inside.max()) if len(inside) else sigma
-    return {"sigma": sigma, "mu": mu, "ci_lo": ci_lo, "ci_hi": ci_hi,
-            "ci_open": bool(prof[0] >= llmax - CHI2_1_95 / 2 or prof[-1] >= llmax - CHI2_1_95 / 2),
+    cut = llmax - CHI2_1_95 / 2
+    inside = np.nonzero(prof >= cut)[0]
+    if len(inside) == 0:
+        inside = np.array([i])
+
+    def crossing(a, b):
+        """log-sigma where the profile crosses the cut between grid points a (inside) and b."""
+        la, lb = math.log(sigmas[a]), math.log(sigmas[b])
+        for _ in range(40):
+            m = (la + lb) / 2
+            if _best_mu(x, k, n, math.exp(m), mus)[1] >= cut:
+                la = m
+            else:
+                lb = m
+        return math.exp((la + lb) / 2)
+    i0, i1 = int(inside.min()), int(inside.max())
+    ci_lo = crossing(i0, i0 - 1) if i0 > 0 else float(sigmas[0])
+    ci_hi = crossing(i1, i1 + 1) if i1 < len(sigmas) - 1 else float(sigmas[-1])
+    return {"sigma": sigma, "mu": mu, "ci_lo": min(ci_lo, sigma), "ci_hi": max(ci_hi, sigma),
+            "ci_open": bool(prof[0] >= cut or prof[-1] >= cut),
             "n": int(n.sum())}

@@ -7,6 +7,7 @@ deck, runs `ngspice -b` and reads the `meas` lines it prints.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -87,8 +88,12 @@ def dut_wrapper(netlist_file: str, netlist: str) -> str:
             f".ends dut\n")
 
 
-def run(deck: str, workdir: Path, netlist: str, op: OpPoint, timeout: float = 1800) -> dict:
-    """Run benches/<deck> at `op` on `netlist`; return its meas results (floats)."""
+def run(deck: str, workdir: Path, netlist: str, op: OpPoint,
+        files: dict | None = None, stdout: bool = False):
+    """Run benches/<deck> at `op` on `netlist`; return its meas results (floats), with the CPU
+    seconds ngspice used as 'cpu_s' (from the kernel's accounting of that process).
+    files: more inputs the deck includes (name -> text), written beside it;
+    stdout=True: return (results, ngspice's standard output) for decks that echo lines."""
     src = BENCHES / deck
     if not src.exists():
         raise SimError(f"no bench deck {src.name} in benches/")
@@ -102,24 +107,31 @@ def run(deck: str, workdir: Path, netlist: str, op: OpPoint, timeout: float = 18
     (workdir / "dut.spi").write_text(netlist)
     (workdir / "dut.inc").write_text(dut_wrapper("dut.spi", netlist))
     (workdir / "corner.inc").write_text(op.inc())
+    for name, text in (files or {}).items():
+        (workdir / name).write_text(text)
     shutil.copyfile(src, workdir / src.name)
+    log = workdir / "ngspice.log"
     try:
-        proc = subprocess.run(["ngspice", "-b", src.name], cwd=workdir, env=kit.sim_env(),
-                              capture_output=True, text=True, timeout=timeout)
+        with log.open("w") as fo, (workdir / "ngspice.err").open("w") as fe:
+            proc = subprocess.Popen(["ngspice", "-b", src.name], cwd=workdir, env=kit.sim_env(),
+                                    stdout=fo, stderr=fe)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimError("ngspice is not on PATH") from None
-    (workdir / "ngspice.log").write_text(proc.stdout + proc.stderr)
-    out = proc.stdout
+    out = log.read_text(errors="replace")
+    err = (workdir / "ngspice.err").read_text(errors="replace")
     low = out.lower()
     # a deck that stops and resumes its transient (`stop when`) prints "simulation
     # interrupted" once per requested pause; any other interruption is a failure
     interrupted = low.count("simulation interrupted") > low.count("pause requested")
     if proc.returncode != 0 or interrupted:
-        tail = (proc.stdout + proc.stderr).strip().splitlines()[-5:]
+        tail = (out + err).strip().splitlines()[-5:]
         raise SimError(f"ngspice failed on {deck} at {op.tag} (see {workdir}/ngspice.log): "
                        + " | ".join(tail))
     res = {k.lower(): float(v) for k, v in _MEAS.findall(out)}
+    res["cpu_s"] = usage.ru_utime + usage.ru_stime
     for line in out.splitlines():
         if "failed" in line.lower() and "meas" in line.lower():
             raise SimError(f"{deck} at {op.tag}: {line.strip()}")
-    return res
+    return (res, out) if stdout else res
