@@ -13,9 +13,13 @@
 * sensitivity h(tau) in V/C (Python forms the ratio):
 *   sigma^2 = sum over devices of integral S(tau)/2 * h(tau)^2 dtau
 * with S the one-sided drain-current density of noise_dev.cir.
+* With nsar > 0 the deck first finds the trip point of this first evaluation
+* by successive approximation over vd +- sarspan (the sign of the output at
+* tobs), prints it and linearises about it (the periodic steady state's trip
+* point, which vd carries, can differ from the first evaluation's).
 * bench defaults; corner.inc (written by Python) comes after and overrides them
 .param vcm=0.7 vd=0 tclk=4n tr=50p cload=3f
-.param qimp=1e-19 ta=-0.3n tb=0.3n ntau=25 tobs=1.35n dlt=1u hmax=4p
+.param qimp=1e-19 ta=-0.3n tb=0.3n ntau=25 tobs=1.35n dlt=1u hmax=4p nsar=0 sarspan=0.5m
 .include corner.inc
 .include dut.inc
 .include isf_src.inc
@@ -37,6 +41,8 @@ VP4 p_q 0 {qimp}
 VP5 p_tobs 0 {tobs}
 VP6 p_dlt 0 {dlt}
 VP7 p_hmax 0 {hmax}
+VP8 p_nsar 0 {nsar}
+VP9 p_span 0 {sarspan}
 
 .control
 op
@@ -47,7 +53,32 @@ set q = $&v(p_q)
 set tobs = $&v(p_tobs)
 set dlt = $&v(p_dlt)
 set hmax = $&v(p_hmax)
+set nsar = $&v(p_nsar)
+set span = $&v(p_span)
 set vd0 = $&v(vdn)
+* the first evaluation's own trip point
+if $nsar > 0
+  let lov = $vd0 - $span
+  set lo = $&lov
+  let hiv = $vd0 + $span
+  set hi = $&hiv
+  repeat $nsar
+    let midv = ($lo + $hi)/2
+    set mid = $&midv
+    alter vd dc = $mid
+    tran 2p $tobs 0 $hmax
+    let last = length(time) - 1
+    let vo = v(outp)[last] - v(outm)[last]
+    if vo > 0
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  let vdv = ($lo + $hi)/2
+  set vd0 = $&vdv
+  echo "trip $vd0"
+end
 * input step +-dlt about the trip point, then the trip point without charge
 foreach s -1 1 0
   let vdx = $vd0 + $s*$dlt
@@ -61,6 +92,7 @@ end
 let ampv = $q/1p
 set amp = $&ampv
 set j = 0
+if $ntau > 0
 repeat $ntau
   let tdv = 0.95n + $ta + ($tb - $ta)*$j/($ntau - 1) - 1p
   set td = $&tdv
@@ -71,6 +103,7 @@ repeat $ntau
   echo "isf $j $&vo"
   let jj = $j + 1
   set j = $&jj
+end
 end
 .endc
 .end

@@ -175,12 +175,34 @@ def decisions(variant, op: ng.OpPoint, work: Path, env: Envelope, vd_mv: float, 
             "cpu_s": res["cpu_s"]}
 
 
+ISF_SAR = 18                     # successive approximation steps for the first evaluation's trip
+
+
+def isf_trip(variant, op: ng.OpPoint, work: Path, env: Envelope, fault=None,
+             netlist: str | None = None) -> tuple[float, float]:
+    """The trip point (mV) of the first evaluation after the DC point, which the impulse
+    sensitivity is linearised about (ISF_SAR steps over +-0.5 mV about env.trip_mv), and the
+    CPU seconds it took."""
+    text = netlist if netlist is not None else B.netlist(variant, fault)
+    tobs = G.EDGE0 + env.t_dec + ISF_TOBS
+    opt = ng.OpPoint(op.corner, op.vdd, op.temp, params={
+        **op.params, "vd": f"{env.trip_mv * 1e-3:.9g}", "ntau": 0, "tobs": f"{tobs:.6e}",
+        "nsar": ISF_SAR, "sarspan": "0.5m"})
+    res, out = ng.run("noise_isf.cir", work, text, opt, stdout=True,
+                      files={"isf_src.inc": "IIMP 0 0 PULSE(0 0 1n 1p 1p 1f 100n)\n"})
+    trip = [float(line.split()[1]) for line in out.splitlines() if line.startswith("trip ")]
+    if len(trip) != 1:
+        raise NoiseBenchError(f"noise_isf: no trip point (see {work}/ngspice.log)")
+    return trip[0] * 1e3, res["cpu_s"]
+
+
 def isf(variant, op: ng.OpPoint, work: Path, env: Envelope, dev_index: int, taus: np.ndarray,
-        fault=None, netlist: str | None = None, cpu: bool = False):
-    """h(tau) in V/C (input-referred) of device dev_index, at taus (s, relative to the edge);
-    with cpu=True also the CPU seconds of the run."""
+        fault=None, netlist: str | None = None, cpu: bool = False, trip_mv: float | None = None):
+    """h(tau) in V/C (input-referred) of device dev_index, at taus (s, relative to the edge),
+    linearised about trip_mv (default: env.trip_mv); with cpu=True also the CPU seconds."""
     text = netlist if netlist is not None else B.netlist(variant, fault)
     d = env.devices[dev_index]
+    trip_mv = env.trip_mv if trip_mv is None else trip_mv
     tobs = G.EDGE0 + env.t_dec + ISF_TOBS
     if len(taus) < 2 or np.any(np.diff(taus) <= 0):
         raise NoiseBenchError("isf: taus must rise")
@@ -188,7 +210,7 @@ def isf(variant, op: ng.OpPoint, work: Path, env: Envelope, dev_index: int, taus
     if not np.allclose(taus, np.linspace(ta, tb, len(taus))):
         raise NoiseBenchError("isf: taus must be evenly spaced")
     opt = ng.OpPoint(op.corner, op.vdd, op.temp, params={
-        **op.params, "vd": f"{env.trip_mv * 1e-3:.9g}", "qimp": f"{ISF_Q:g}", "ta": f"{ta:.6e}",
+        **op.params, "vd": f"{trip_mv * 1e-3:.9g}", "qimp": f"{ISF_Q:g}", "ta": f"{ta:.6e}",
         "tb": f"{tb:.6e}", "ntau": len(taus), "tobs": f"{tobs:.6e}", "dlt": f"{ISF_DLT:g}"})
     src = f"IIMP {M.bench_node(d.d)} {M.bench_node(d.s)} PULSE(0 0 1n 1p 1p 1f 100n)\n"
     res, out = ng.run("noise_isf.cir", work, text, opt, files={"isf_src.inc": src}, stdout=True)

@@ -48,10 +48,10 @@ def _op(pt, **kw):
 
 
 class NoisePoint:
-    def __init__(self, variant, pt, n_total, work, screen: dict, source: str, netlist=None,
+    def __init__(self, variant, pt, n_total, work, screen: dict, source: str,
                  pre=False, isf=False, trnoise=False, trnoise_cyc=48):
         self.v, self.pt, self.n_total = variant, pt, n_total
-        self.work, self.screen, self.source, self.text = work, screen, source, netlist
+        self.work, self.screen, self.source = work, screen, source
         self.want = {"pre": pre, "isf": isf, "trnoise": trnoise}
         self.trnoise_cyc = trnoise_cyc
         self.n1, self.n2 = split(n_total)
@@ -62,6 +62,7 @@ class NoisePoint:
         self.pending = {}                          # (mode, stage) -> chunks left
         self.hs = {}
         self.isf_cpu = 0.0
+        self.isf_trip_mv = None
         self.trn = []
         self.env_cpu = 0.0
 
@@ -79,7 +80,7 @@ class NoisePoint:
         return [(f"noise model {self.v} {tag(self.pt)}", self._envelope, self._after_env)]
 
     def _envelope(self):
-        self.env = NB.envelope(self.v, _op(self.pt), self.work / "model", self.trip, netlist=self.text)
+        self.env = NB.envelope(self.v, _op(self.pt), self.work / "model", self.trip)
         return self.env
 
     def _sigma_pred(self, mode):
@@ -91,17 +92,27 @@ class NoisePoint:
         if self.want["pre"]:
             jobs += self._stage(mode="pre", stage=1, centre=self.trip, sigma=self._sigma_pred("pre"))
         if self.want["isf"]:
-            taus = NB.isf_taus(self.env)
-            for k, d in enumerate(self.env.devices):
-                def job(k=k, taus=taus):
-                    h, cpu = NB.isf(self.v, _op(self.pt), self.work / "isf" / self.env.devices[k].name,
-                                    self.env, k, taus, netlist=self.text, cpu=True)
-                    self.hs[k] = (taus, h)
-                    self.isf_cpu += cpu
-                    return k
-                jobs.append((f"noise isf {self.v} {tag(self.pt)} {d.name}", job, None))
+            jobs.append((f"noise isf trip {self.v} {tag(self.pt)}", self._isf_trip, self._isf_jobs))
         if self.want["trnoise"]:
             jobs += self._trnoise_jobs()
+        return jobs
+
+    def _isf_trip(self):
+        self.isf_trip_mv, cpu = NB.isf_trip(self.v, _op(self.pt), self.work / "isf" / "trip", self.env)
+        self.isf_cpu += cpu
+        return self.isf_trip_mv
+
+    def _isf_jobs(self, trip_mv):
+        taus = NB.isf_taus(self.env)
+        jobs = []
+        for k, d in enumerate(self.env.devices):
+            def job(k=k):
+                h, cpu = NB.isf(self.v, _op(self.pt), self.work / "isf" / self.env.devices[k].name,
+                                self.env, k, taus, cpu=True, trip_mv=trip_mv)
+                self.hs[k] = (taus, h)
+                self.isf_cpu += cpu
+                return k
+            jobs.append((f"noise isf {self.v} {tag(self.pt)} {d.name}", job, None))
         return jobs
 
     def _stage(self, mode, stage, centre, sigma):
@@ -118,7 +129,7 @@ class NoisePoint:
                 key = ("noise", self.source, self.v, tag(self.pt), mode, stage, i, c)
                 def job(vd=vd, key=key, i=i, c=c):
                     r = NB.decisions(self.v, _op(self.pt), self.work / mode / f"s{stage}_l{i}_c{c}",
-                                     self.env, vd, CHUNK, key, groups=groups, netlist=self.text)
+                                     self.env, vd, CHUNK, key, groups=groups)
                     self.runs[mode][(stage, i)][c] = r
                     return r
                 jobs.append((f"noise {mode} {self.v} {tag(self.pt)} stage {stage} vd={vd:.3g} mV #{c}",
@@ -146,7 +157,7 @@ class NoisePoint:
         for i, vd in enumerate(lv):
             def job(vd=vd, i=i):
                 r = B.noise_trnoise(self.v, _op(self.pt), self.work / "trnoise" / f"l{i}", vd,
-                                    a["na_mv"], self.trnoise_cyc, netlist=self.text)
+                                    a["na_mv"], self.trnoise_cyc)
                 self.trn.append(r)
                 return r
             jobs.append((f"noise trnoise {self.v} {tag(self.pt)} vd={vd:.3g} mV", job, None))
@@ -194,6 +205,7 @@ class NoisePoint:
             est = NB.estimate(self.env, self.hs)
             taus = next(iter(self.hs.values()))[0]
             out["isf"] = {**est, "cpu_s": self.isf_cpu, "taus_ps": [t * 1e12 for t in taus],
+                          "trip_mv": self.isf_trip_mv,
                           "h_mv_per_fc": {self.env.devices[k].name: [x * 1e-12 for x in h]
                                           for k, (_, h) in sorted(self.hs.items())},
                           "outside_window": NB.outside_window(self.env, self.hs)}

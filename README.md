@@ -23,11 +23,13 @@ make test    # the tests (CI runs this through .ci/run)
 |---|---|
 | kit facts (paths, corners, device names, limits) | `kusplit/kit.py` |
 | specification (frozen table, brief's figure beside it) | `spec/comparator.yaml`, `kusplit/spec.py` |
+| figures not yet met (the one list; CI and `kusplit check` print it) | `spec/unmet.yaml` |
 | sizes, each with its reason | `kusplit/circuit/sizing.py` |
 | netlist (three variants, SPICE subcircuit) | `kusplit/circuit/netlist.py` |
 | layout (placement, routing) | `kusplit/layout/` |
 | sign-off (DRC, LVS, separation rule, extraction) | `kusplit/signoff/` |
 | benches (readable ngspice decks) and their runner | `benches/`, `kusplit/sim/` |
+| noise: the model (every device, sized by its `.noise`), the seeded generator, one noise point | `kusplit/sim/noisemodel.py`, `noisegen.py`, `noisebench.py`, `noisepoint.py` |
 | hand analysis, datasheets, reports | `docs/` |
 
 ## Commands

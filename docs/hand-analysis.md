@@ -215,3 +215,43 @@ first extracted layouts, for reasons measured on them (the specification limits 
   layouts, docs/layout.md): latch input PMOS 1 µm (struck two-path output 0.59 V at
   ss / 1.08 V / −55 °C), latch cross-coupled PMOS 0.6 µm (0.86 V there, little margin), drain resets
   0.6 µm (less than the routing noise).
+
+## 8. The noise of every device (measured; the limit unchanged)
+
+Section 6 counted the input pair's channel noise and the drain resets' kT/C and confirmed
+0.6 mV.  The noise bench now gives every device of the comparator its own drain-current noise,
+sized by that device's `.noise` at its operating point along the evaluation (datasheets, "Input-
+referred noise"), and an impulse-sensitivity estimate splits the total by device: each device's
+sensitivity `h(τ)` of the decision to a small charge on it, times its density,
+`σ² = Σ ∫ S(τ)/2 · h(τ)² dτ`.  At tt / 1.32 V / 125 °C, two-path (mV, groups add in power):
+
+| group | schematic | extracted layout |
+|---|---|---|
+| input pair | 0.627 | 0.456 |
+| latch input PMOS | 0.349 | 0.299 |
+| latch cross-coupled PMOS | 0.272 | 0.225 |
+| latch output resets | 0.225 | 0.192 |
+| drain resets | 0.205 | 0.208 |
+| latch cross-coupled NMOS | 0.092 | 0.073 |
+| equaliser, tail, clock inverter | 0.024 | 0.030 |
+| **all** | **0.831** | **0.659** |
+
+The input pair alone is what section 6 and the previous bench computed (0.45–0.63 mV); the latch
+adds almost as much again.  Two mechanisms, both visible in the `h(τ)` plots of the datasheets:
+
+* **The latch input PMOS and the cross-coupled pair** conduct from about 40 ps after the clock
+  edge, when the drains have fallen past their threshold; the preamplifier's gain at that moment
+  (the drain difference over the input, 3–10 in section 6) is all that divides their noise, so
+  a latch device with half the input pair's density contributes half its noise.
+* **The output and drain resets** turn off while the clock edges ripple through (CLKB falls
+  20–50 ps after CLK rises); their channel noise in those picoseconds lands on nodes the latch
+  is already amplifying.  This is the resets' kT/C in its dynamic form: not the variance a reset
+  leaves on a still node, but what it adds while it lets go.
+
+The extracted layout is quieter than the schematic (0.66 against 0.83 mV) because its drains and
+outputs carry 5–11 fF of wiring: more charge for the same current noise.  Both are over 0.6 mV at
+the hot corners; the 95 % upper bound, which grades the row now, is over it even at typical on
+the schematic.  No limit moves: the sign-off redesign (the next issue) has to cut the latch's
+share (more gain before the latch turns on: more drain capacitance or a later latch turn-on), and
+the resets' (release them before the preamplifier starts, or give the outputs more
+capacitance), and pay for it in the energy row.
