@@ -13,11 +13,11 @@ unmet:
     owner: "issue 11 (sign-off redesign)"
   - row: noise
     netlist: post-layout
-    measured: "two-path at tt/1.32 V/125 C: 95 % upper bound 0.74 mV (fitted 0.643 mV [0.575, 0.742], 320 decisions); impulse-sensitivity estimate 0.659 mV (limit 0.6 mV)"
+    measured: "95 % upper bound over 0.6 mV at every 125 C point of every variant (0.603-1.01 mV); two-path worst at ff/1.2 V/125 C: fitted 0.826 mV [0.712, 0.976] (320 decisions), impulse-sensitivity estimate 0.784 mV; met at tt/1.2 V/27 C (0.558) and ff/1.32 V/-55 C (0.436); in CI (tt/1.32 V/125 C) 0.643 mV [0.559, 0.748], estimate 0.659 mV (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
     owner: "issue 11 (sign-off redesign)"
   - row: noise
     netlist: schematic
-    measured: "two-path at tt/1.32 V/125 C: fitted 0.763 mV [0.663, 0.888] (320 decisions); impulse-sensitivity estimate 0.831 mV (limit 0.6 mV)"
+    measured: "95 % upper bound over 0.6 mV at every 125 C point (0.66-1.30 mV) and at typical for every variant (0.62-0.67 mV); worst unhardened ff/1.2 V/125 C: fitted 1.099 mV [0.931, 1.303], impulse-sensitivity estimate 0.969 mV; two-path at tt/1.32 V/125 C 0.763 mV [0.663, 0.888], estimate 0.831 mV (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
     owner: "issue 11 (sign-off redesign)"

@@ -16,6 +16,7 @@ from .. import spec as S  # noqa: E402
 from . import check as C  # noqa: E402
 from .benches import Q_STRIKE, TAU_F  # noqa: E402
 from .fit import phi_cdf  # noqa: E402
+from .noisepoint import interval_halfwidth  # noqa: E402
 
 DOCS = Path("docs")
 DPI = 100
@@ -243,12 +244,15 @@ def noise_section(v, d, pngs, d_post=None) -> list[str]:
                 tn, nw = n["trnoise"], n
                 per_old = tn["cpu_s"] / tn["fit"]["n"]
                 per_new = nw["cpu_s"] / nw["fit"]["n"]
+                eq_old = tn["cpu_s"] * (interval_halfwidth(tn["fit"]) / interval_halfwidth(nw["fit"])) ** 2
                 L += [f"CPU in one run at this point: previous bench {per_old:.3f} s per decision "
                       f"({tn['fit']['n']} decisions, 4 fixed levels, 95 % interval "
                       f"{tn['fit']['ci_lo'] / tn['fit']['sigma'] - 1:+.0%}/{tn['fit']['ci_hi'] / tn['fit']['sigma'] - 1:+.0%}); "
                       f"this bench {per_new:.3f} s per decision ({nw['fit']['n']} decisions, "
                       f"{nw['fit']['ci_lo'] / nw['fit']['sigma'] - 1:+.0%}/{nw['fit']['ci_hi'] / nw['fit']['sigma'] - 1:+.0%}): "
-                      f"a ratio of {per_old / per_new:.1f} per decision.", ""]
+                      f"a ratio of {per_old / per_new:.1f} per decision.  Per point, at the same interval "
+                      f"(its width goes as 1/sqrt(decisions)): previous bench {eq_old:.0f} s, this bench "
+                      f"{nw['cpu_s']:.0f} s, a ratio of {eq_old / nw['cpu_s']:.1f}.", ""]
             L += ["Noise model at this point (drain-current density at 1 GHz, at its peak along the "
                   "evaluation; its ratio at 100 MHz and at 10 GHz to that value):", "",
                   "| device | group | W/L (um), fingers | drain, gate, source | peak (pA/rtHz) | at (ps) | "

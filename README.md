@@ -68,25 +68,36 @@ own. The extracted devices are checked against the schematic (count, W, L, dummi
 
 ## Status against the frozen table (measured, no limit moved)
 
+The figures not yet met are on one list, `spec/unmet.yaml`, which CI and `kusplit check` print;
+the tests of a row on it assert that the row still fails, every other row must pass.
+
 Layout: the block is point symmetric (docs/layout.md): DRC 0 on the kit's full deck
 (`--no_density`), LVS match, separation rule met, area 390.1 µm² for every variant, and the
 extracted layouts have no systematic offset (trip points 0 ± 0.002 mV).
 
-Post-layout (Magic extraction, CI corners: typical, ss/1.08 V/125 °C, ff/1.32 V/−55 °C,
-ss/1.08 V/−55 °C, ff/1.32 V/125 °C, and tt/1.32 V/125 °C for noise): the signed-off two-path
-comparator meets noise (0.44 mV worst, tt/1.32 V/125 °C, 96 decisions; 0.40–0.48 mV at
-ff/fs/sf 1.32 V/125 °C with 200 decisions), offset (rms 3.5 mV, 10 seeds), strike (1.07 V at
-ss/1.08 V/−55 °C) and area (390.1 µm²).  **Energy FAILS after extraction: 154.5 fJ (two),
-162.3 fJ (unhardened), 166.1 fJ (four) at ff/1.32 V/125 °C** against 150 fJ (at ff/1.32 V/−55 °C:
-139.6 / 145.8 / 150.4 fJ) — the layout adds 55–75 fJ of wiring to the schematic's 72–84 fJ; what
-was tried and what is left: docs/layout.md.
+Noise is measured with every device's noise (input pair, drain resets, latch input PMOS,
+cross-coupled pairs, equaliser, output resets, tail, clock inverter), each sized by its own
+`.noise` along the evaluation, from seeded samples (the same command gives the same decisions),
+320 decisions per point, and graded by the 95 % upper bound of the fitted sigma
+(docs/noise-bench.md; the datasheets list every point and each device's contribution).
 
-Schematic, full grid (45 corners, 40-seed Monte Carlo at three corners, 400 decisions per noise
-point): energy 84 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS; **noise FAILS:
-0.685 mV at fs/1.32 V/125 °C (unhardened; 95 % interval 0.59–0.81 mV), and 0.52–0.63 mV at the
-other 1.32 V/125 °C and ss/125 °C points** (the estimates scatter by ±15 % at 400 decisions): the
-schematic carries no wiring capacitance on the preamplifier drains, which the extracted layout
-has (9.5–11 fF per drain; docs/hand-analysis.md section 7), and the extracted layouts measure
-0.28–0.46 mV.  The post-layout noise has been measured at the CI corners only; the post-layout
-full grid is `kusplit bench --post-layout --full`.  `docs/check-report.md` and the datasheets carry
-the numbers; `make` therefore ends with CHECK FAIL.
+Post-layout (Magic extraction), full grid (45 corners for energy and strike, 40-seed Monte Carlo
+at three corners, transient noise at 12 points per variant): offset (rms 6.0 mV worst), strike
+(1.07 V at ss/1.08 V/−55 °C) and area (390.1 µm²) pass.  **Energy FAILS: 154.5 fJ (two),
+162.3 fJ (unhardened), 166.1 fJ (four) at ff/1.32 V/125 °C** against 150 fJ — the layout adds
+55–75 fJ of wiring to the schematic's 72–84 fJ (docs/layout.md).  **Noise FAILS at every
+125 °C point of every variant**: the two-path's worst is ff/1.2 V/125 °C, 0.826 mV [0.712, 0.976]
+(an impulse-sensitivity estimate run there separately: 0.784 mV); tt/1.32 V/125 °C (in CI) 0.643 mV
+[0.559, 0.748], estimate 0.659 mV.  It is met at tt/1.2 V/27 °C (0.477 mV, bound 0.558) and
+ff/1.32 V/−55 °C (0.374, bound 0.436).  The input pair alone gives 0.46 mV there (what the
+previous bench, which modelled only the input pair, measured: 0.44 mV); the latch input PMOS,
+the cross-coupled pair and the drain and output resets as they release add the rest
+(docs/hand-analysis.md section 8).
+
+Schematic, full grid: energy 84 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS;
+**noise FAILS at every 125 °C point (bounds 0.66–1.30 mV; worst unhardened ff/1.2 V/125 °C,
+1.099 mV [0.931, 1.303], estimate 0.969 mV) and at typical (bounds 0.62–0.67 mV)**: the schematic
+has no wiring capacitance on the drains and outputs, so it is noisier than the layout.
+
+The sign-off redesign (issue 11) takes the energy and noise gaps; `docs/check-report.md` and the
+datasheets carry the numbers; `make` therefore ends with CHECK FAIL.

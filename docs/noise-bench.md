@@ -50,7 +50,20 @@ an input-referred h(tau).  1e-20 C and a 1e-6 V step give the same h; a 4 ps (us
 maximum step agree within 0.5 % (a 2 ps step was 15 % off on the input pair, an 8 ps step 0.6 %
 from 4 ps).  `sigma^2 = sum over devices of integral S/2 h^2` needs no random numbers and splits
 the total by device; it is the cross-check of every transient figure it is computed for
-(within a factor 1.5: it has come within 0.85–1.13 so far).
+(within a factor 1.5).  Measured so far, transient over estimate: 0.91–1.05 with every device and
+0.90–1.05 with the input pair alone at tt/1.32 V/125 C (schematic and extracted, three variants,
+the full-form campaigns), 0.85–1.13 at four more points run by hand (ff/1.2 and ff/1.32 V/125 C,
+schematic unhardened; ff/1.2 and fs/1.2 V/125 C, extracted two-path), and 0.98 with 2 x 2560
+decisions (schematic two-path, tt/1.32 V/125 C).
+
+## Cost, measured in one run
+
+At tt/1.32 V/125 C the full form runs the previous bench (TRNOISE on the inputs only, 4 fixed
+levels, 192 decisions) beside this one (320 decisions): 0.75–1.06 against 0.11–0.19 s of CPU per
+decision on the schematic and 1.9–2.5 against 0.37–0.48 s on the extracted layouts, and 8.6–17.9
+times less CPU per point at the same interval width (the datasheets give each).  The
+impulse-sensitivity estimate costs 70–410 s of CPU per point (21–29 devices x 31–42 impulse
+times).
 
 ## The decisions: by count, in two stages
 
