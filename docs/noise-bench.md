@@ -59,10 +59,10 @@ decisions (schematic two-path, tt/1.32 V/125 C).
 ## Cost, measured in one run
 
 At tt/1.32 V/125 C the full form runs the previous bench (TRNOISE on the inputs only, 4 fixed
-levels, 192 decisions) beside this one (320 decisions): 0.75–1.06 against 0.11–0.19 s of CPU per
+levels, 192 decisions) beside this one (320 decisions): 0.75–1.20 against 0.11–0.19 s of CPU per
 decision on the schematic and 1.9–2.5 against 0.37–0.48 s on the extracted layouts, and 8.6–17.9
 times less CPU per point at the same interval width (the datasheets give each).  The
-impulse-sensitivity estimate costs 70–410 s of CPU per point (21–29 devices x 31–42 impulse
+impulse-sensitivity estimate costs 46–412 s of CPU per point (17–29 devices x 31–43 impulse
 times).
 
 ## The decisions: by count, in two stages
