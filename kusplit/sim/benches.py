@@ -63,9 +63,6 @@ def netlist(variant: str, fault: str | None = None) -> str:
     raise BenchError(f"unknown fault '{fault}' (choose one of: {', '.join(FAULTS)})")
 
 
-netlist_ = netlist
-
-
 def energy(variant, op: ng.OpPoint, work: Path, fault=None, ncyc: int = 4) -> dict:
     r = ng.run("energy.cir", work, netlist(variant, fault), op)
     vdd = r["vdd_v"]
@@ -111,15 +108,14 @@ def noise_ac(variant, op: ng.OpPoint, work: Path, fault=None) -> dict:
 
 
 def noise_trnoise(variant, op: ng.OpPoint, work: Path, vd_mv: float, na_mv: float, ncyc: int,
-                  fault=None, netlist: str | None = None) -> dict:
+                  fault=None) -> dict:
     """The previous noise bench (benches/noise_trnoise.cir): TRNOISE on the two inputs only,
     sized from noise_ac (); not reproducible (ngspice 45 ignores every seed of TRNOISE).  Kept
     for the one-run comparison with the present bench, never graded."""
     op = ng.OpPoint(op.corner, op.vdd, op.temp,
                     params={**op.params, "vd": f"{vd_mv:.6g}m", "na": f"{na_mv:.6g}m",
                             "nt": f"{NT_NOISE:g}", "ncyc": ncyc})
-    text = netlist if netlist is not None else netlist_(variant, fault)
-    r = ng.run("noise_trnoise.cir", work, text, op)
+    r = ng.run("noise_trnoise.cir", work, netlist(variant, fault), op)
     if int(r["n_tot"]) != ncyc:
         raise BenchError(f"noise_trnoise: {int(r['n_tot'])} decisions read, {ncyc} asked")
     return {"vd_mv": vd_mv, "n_one": int(r["n_one"]), "n_tot": int(r["n_tot"]),

@@ -61,10 +61,9 @@ class NoisePoint:
         self.levels = {"all": {}, "pre": {}}      # mode -> {(stage, level): vd_mv}
         self.pending = {}                          # (mode, stage) -> chunks left
         self.hs = {}
-        self.isf_cpu = 0.0
+        self.isf_cpu = {}                          # run -> CPU s (one writer each: thread-safe)
         self.isf_trip_mv = None
         self.trn = []
-        self.env_cpu = 0.0
 
     # ---- jobs ------------------------------------------------------------------------------
     def jobs(self):
@@ -98,8 +97,8 @@ class NoisePoint:
         return jobs
 
     def _isf_trip(self):
-        self.isf_trip_mv, cpu = NB.isf_trip(self.v, _op(self.pt), self.work / "isf" / "trip", self.env)
-        self.isf_cpu += cpu
+        self.isf_trip_mv, self.isf_cpu["trip"] = NB.isf_trip(self.v, _op(self.pt),
+                                                             self.work / "isf" / "trip", self.env)
         return self.isf_trip_mv
 
     def _isf_jobs(self, trip_mv):
@@ -110,7 +109,7 @@ class NoisePoint:
                 h, cpu = NB.isf(self.v, _op(self.pt), self.work / "isf" / self.env.devices[k].name,
                                 self.env, k, taus, cpu=True, trip_mv=trip_mv)
                 self.hs[k] = (taus, h)
-                self.isf_cpu += cpu
+                self.isf_cpu[k] = cpu
                 return k
             jobs.append((f"noise isf {self.v} {tag(self.pt)} {d.name}", job, None))
         return jobs
@@ -204,7 +203,7 @@ class NoisePoint:
         if self.want["isf"] and len(self.hs) == len(self.env.devices):
             est = NB.estimate(self.env, self.hs)
             taus = next(iter(self.hs.values()))[0]
-            out["isf"] = {**est, "cpu_s": self.isf_cpu, "taus_ps": [t * 1e12 for t in taus],
+            out["isf"] = {**est, "cpu_s": sum(self.isf_cpu.values()), "taus_ps": [t * 1e12 for t in taus],
                           "trip_mv": self.isf_trip_mv,
                           "h_mv_per_fc": {self.env.devices[k].name: [x * 1e-12 for x in h]
                                           for k, (_, h) in sorted(self.hs.items())},
