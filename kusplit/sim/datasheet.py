@@ -23,13 +23,6 @@ DPI = 100
 TYP = "tt/1.2 V/27 C"
 
 
-def _typ(lst):
-    for x in lst:
-        if x["label"] == TYP:
-            return x
-    return lst[0] if lst else None
-
-
 def _wave(path):
     p = Path(path)
     if not p.exists():
