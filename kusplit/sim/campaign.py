@@ -12,7 +12,7 @@ typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with t
 the hot corner); 40-seed Monte Carlo offset at typical and the two extremes.
 
 Transient noise (kusplit.sim.noisepoint): NOISE_DECISIONS decisions at every point, by count:
-a 95 % interval of about +-15 %, so that a point passes only with its upper bound under the
+a 95 % interval of about +-15 % (-13..-17 % / +16..+21 % measured), so that a point passes only with its upper bound under the
 limit (96 decisions gave +-35 %: the typical points, at 0.45 mV, had upper bounds over 0.6 mV).
 
 Results: build/bench/results-<form>.json and build/bench/results.json (latest).

@@ -7,8 +7,9 @@ levels at mu0 +- 1.0 sigma_pred (mu0: the noise-free trip point; sigma_pred: the
 integrator estimate, times LATCH_FACTOR when every device is on); stage 2 spends the rest on two
 levels at mu1 +- 1.5 sigma1 from the stage-1 fit (clamped to sigma_pred/2 .. 2 sigma_pred): the
 probit's information on sigma per decision is largest near 1.5 sigma from the trip point.  The
-fit uses all four levels.  320 decisions give a 95 % interval of about +-14 % (synthetic
-probit runs of this design, tests/test_noise.py).
+fit uses all four levels.  320 decisions give a 95 % interval of about +-15 %: synthetic probit
+runs of this design (tests/test_noise.py) give -14/+16 % in the median, the 72 points of the
+full-form campaigns -13..-17 % / +16..+21 %.
 
 Cross-checks (chosen points): `pre` runs the same design with only the input pair's noise
 (the present bench's model); `isf` computes the impulse-sensitivity estimate of every device
