@@ -13,7 +13,7 @@ source; every figure comes from an ngspice analysis of the decks.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -52,7 +52,6 @@ class Envelope:
     window: G.Window
     t_dec: float                  # s after the edge: 1 mV past the trip, outputs split by VDD/2
     trip_mv: float
-    info: dict = field(default_factory=dict)
 
     @property
     def sizing(self) -> np.ndarray:
@@ -84,7 +83,7 @@ class Envelope:
                 "density_pa": {d.name: [round(math.sqrt(x) * 1e12, 5) for x in s[k]]
                                for k, d in enumerate(self.devices)},
                 "nt_ps": self.window.nt * 1e12, "t_dec_ps": self.t_dec * 1e12,
-                "trip_mv": self.trip_mv, "samples": len(self.window.grid), **self.info}
+                "trip_mv": self.trip_mv, "samples": len(self.window.grid)}
 
 
 def _read_wrdata(path: Path) -> dict:
@@ -106,9 +105,8 @@ def _volt(cols: dict, net: str) -> np.ndarray:
     return cols[node]
 
 
-def envelope(variant, op: ng.OpPoint, work: Path, trip_mv: float, fault=None,
-             netlist: str | None = None) -> Envelope:
-    text = netlist if netlist is not None else B.netlist(variant, fault)
+def envelope(variant, op: ng.OpPoint, work: Path, trip_mv: float, fault=None) -> Envelope:
+    text = B.netlist(variant, fault)
     work = Path(work)
     opt = ng.OpPoint(op.corner, op.vdd, op.temp, params={**op.params, "vd": f"{trip_mv * 1e-3:.9g}",
                                                             "vstep": f"{VSTEP:g}"})
@@ -150,10 +148,10 @@ def envelope(variant, op: ng.OpPoint, work: Path, trip_mv: float, fault=None,
 
 
 def decisions(variant, op: ng.OpPoint, work: Path, env: Envelope, vd_mv: float, ncyc: int,
-              key: tuple, groups=None, fault=None, netlist: str | None = None) -> dict:
+              key: tuple, groups=None, fault=None) -> dict:
     """ncyc decisions at vd_mv with the noise of `groups` (None: every device) switched on.
     key names the random stream (the same key gives the same samples)."""
-    text = netlist if netlist is not None else B.netlist(variant, fault)
+    text = B.netlist(variant, fault)
     env_rms = np.array([G.envelope(env.t_rel, env.sizing[k], env.window)
                         for k in range(len(env.devices))])
     a = G.samples(env_rms, ncyc, G.rng_for(*key), env.enabled(groups))
@@ -178,12 +176,11 @@ def decisions(variant, op: ng.OpPoint, work: Path, env: Envelope, vd_mv: float, 
 ISF_SAR = 18                     # successive approximation steps for the first evaluation's trip
 
 
-def isf_trip(variant, op: ng.OpPoint, work: Path, env: Envelope, fault=None,
-             netlist: str | None = None) -> tuple[float, float]:
+def isf_trip(variant, op: ng.OpPoint, work: Path, env: Envelope, fault=None) -> tuple[float, float]:
     """The trip point (mV) of the first evaluation after the DC point, which the impulse
     sensitivity is linearised about (ISF_SAR steps over +-0.5 mV about env.trip_mv), and the
     CPU seconds it took."""
-    text = netlist if netlist is not None else B.netlist(variant, fault)
+    text = B.netlist(variant, fault)
     tobs = G.EDGE0 + env.t_dec + ISF_TOBS
     opt = ng.OpPoint(op.corner, op.vdd, op.temp, params={
         **op.params, "vd": f"{env.trip_mv * 1e-3:.9g}", "ntau": 0, "tobs": f"{tobs:.6e}",
@@ -197,10 +194,10 @@ def isf_trip(variant, op: ng.OpPoint, work: Path, env: Envelope, fault=None,
 
 
 def isf(variant, op: ng.OpPoint, work: Path, env: Envelope, dev_index: int, taus: np.ndarray,
-        fault=None, netlist: str | None = None, cpu: bool = False, trip_mv: float | None = None):
+        fault=None, cpu: bool = False, trip_mv: float | None = None):
     """h(tau) in V/C (input-referred) of device dev_index, at taus (s, relative to the edge),
     linearised about trip_mv (default: env.trip_mv); with cpu=True also the CPU seconds."""
-    text = netlist if netlist is not None else B.netlist(variant, fault)
+    text = B.netlist(variant, fault)
     d = env.devices[dev_index]
     trip_mv = env.trip_mv if trip_mv is None else trip_mv
     tobs = G.EDGE0 + env.t_dec + ISF_TOBS
@@ -230,13 +227,17 @@ def isf(variant, op: ng.OpPoint, work: Path, env: Envelope, dev_index: int, taus
     return (h, res["cpu_s"]) if cpu else h
 
 
+def _integrand(env: Envelope, k: int, taus: np.ndarray, h: np.ndarray) -> np.ndarray:
+    """S_k(tau)/2 * h_k(tau)^2 on the taus (V^2/s): the variance density of device k."""
+    return np.interp(taus, env.t_rel, env.sizing[k], left=0.0, right=0.0) / 2.0 * h * h
+
+
 def estimate(env: Envelope, hs: dict) -> dict:
     """sigma^2 = sum_k integral S_k(tau)/2 h_k(tau)^2 dtau over the devices with an ISF.
     hs: device index -> (taus, h).  Returns per device and per group (mV) and the total."""
     per = {}
     for k, (taus, h) in hs.items():
-        s = np.interp(taus, env.t_rel, env.sizing[k], left=0.0, right=0.0)
-        var = float(_trapz(s / 2.0 * h * h, taus))
+        var = float(_trapz(_integrand(env, k, taus, h), taus))
         per[env.devices[k].name] = var
     groups = {}
     for k in hs:
@@ -254,7 +255,7 @@ def outside_window(env: Envelope, hs: dict, edge: float = 50e-12) -> dict:
     that reaches the decision."""
     tot = start = end = 0.0
     for k, (taus, h) in hs.items():
-        s = np.interp(taus, env.t_rel, env.sizing[k], left=0.0, right=0.0) / 2.0 * h * h
+        s = _integrand(env, k, taus, h)
         tot += float(_trapz(s, taus))
         a = taus <= taus[0] + edge
         b = taus >= taus[-1] - edge
