@@ -108,6 +108,12 @@ def _print_bench(res) -> None:
             if "rms_mv" in o:
                 print(f"  offset     {o['label']:<16} rms {o['rms_mv']:.2f} mV sigma {o['sigma_mv']:.2f} mV "
                       f"({o['n']} seeds)")
+        for x in d.get("delay", []):
+            print(f"  delay      {x['label']:<16} {x['t_delay_ps']:6.1f} ps clock 50 % to the winner at "
+                  f"0.75*VDD, 1 mV (noise bench's t_dec {x['t_dec_ps']:.1f} ps)")
+        for f in d.get("fmax", []):
+            print(f"  clock max  {f['label']:<16} {f['f_max_ghz']:.3f} GHz decides 1 mV "
+                  f"(period {f['t_pass_ps']:.1f} ps; delay there {f['t_delay_at_fmax_ps']:.1f} ps)")
 
 
 def cmd_check(a) -> int:

@@ -129,3 +129,111 @@ def offset(variant, op: ng.OpPoint, work: Path, fault=None) -> dict:
     if r["t_end"] < r["t_stop"] * (1 - 1e-6):
         raise BenchError(f"offset: transient ended at {r['t_end']:.4g} s of {r['t_stop']:.4g} s")
     return {"seed": op.seed, "vos_mv": r["vos"] * 1e3, "res_mv": r["vos_res"] * 1e3}
+
+
+# ---- speed: decision delay and the highest clock (benches/delay.cir, benches/fmax.cir) ----
+# The thresholds of "decides" as the header of benches/fmax.cir defines them (fractions of VDD).
+WIN_FRAC = 0.75         # winning output at the end of the evaluation half-period, at least
+LOSE_FRAC = 0.25        # losing output there, at most
+RST_OUT_FRAC = 0.1      # every output at the end of the reset half-period, at most
+RST_DRAIN_FRAC = 0.9    # every preamplifier drain there, at least
+TR_CLK = 50e-12         # s, the decks' clock edges (PULSE tr = tf)
+EDGE1 = 4.95e-9         # s, start of the second rising clock edge (noise_traj.cir's t_dec counts from it)
+FMAX_PERIODS = (0.25e-9, 4e-9)   # s, the bracket of the bisection over the clock period
+FMAX_STEPS = 10                  # bisection steps (a count, never a time budget)
+FMAX_CONFIRM = (1.1, 1.5)        # the period found times these must also decide (monotone)
+
+
+def delay(variant, op: ng.OpPoint, work: Path, fault=None, tclk: float | None = None) -> dict:
+    """Decision delay (benches/delay.cir): clock 50 % to the winning output at 0.75*VDD, 1 mV,
+    in the periodic steady state (evaluation 2).  The figure is the slower of +1 mV and -1 mV.
+    tclk: clock period (default the deck's 250 MHz)."""
+    if tclk is not None:
+        op = ng.OpPoint(op.corner, op.vdd, op.temp, op.mismatch, op.seed,
+                        {**op.params, "tclk": f"{tclk:.6g}"})
+    r = ng.run("delay.cir", work, netlist(variant, fault), op)
+    vdd, tc = r["vddv"], r["tc"]
+    for side, win, lose in (("a", "a_win", "a_lose"), ("b", "b_win", "b_lose")):
+        d = r[f"d_{side}"]
+        if not 0 < d < tc / 2:
+            raise BenchError(f"delay: copy {side.upper()} crossed 0.75*VDD {d * 1e12:.1f} ps after the "
+                             f"edge, outside the evaluation half-period ({tc / 2 * 1e12:.0f} ps) at {op.tag}")
+        if r[win] < WIN_FRAC * vdd or r[lose] > LOSE_FRAC * vdd:
+            raise BenchError(f"delay: copy {side.upper()} did not decide at {op.tag} (winner "
+                             f"{r[win]:.3f} V, loser {r[lose]:.3f} V at the end of the evaluation)")
+    return {"t_delay_ps": max(r["d_a"], r["d_b"]) * 1e12,
+            "t_pos_ps": r["d_a"] * 1e12, "t_neg_ps": r["d_b"] * 1e12,
+            "t_prev_ps": max(r["d1_a"], r["d1_b"]) * 1e12,
+            "t_first_ps": max(r["d0_a"], r["d0_b"]) * 1e12,
+            "tclk_ns": tc * 1e9, "vdd": vdd}
+
+
+def decision_time(variant, op: ng.OpPoint, work: Path, fault=None) -> dict:
+    """The noise bench's own decision time (benches/noise_traj.cir at 1 mV, about zero): the
+    outputs of the second evaluation split by VDD/2, from the clock's 50 % point.  An
+    independent deck and criterion, the cross-check of delay()."""
+    op = ng.OpPoint(op.corner, op.vdd, op.temp, params={**op.params, "vd": "0", "vstep": "1m"})
+    r = ng.run("noise_traj.cir", work, netlist(variant, fault), op)
+    return {"t_dec_ps": (r["t_dec"] - EDGE1 - TR_CLK / 2) * 1e12}
+
+
+def decides(r: dict) -> bool:
+    """benches/fmax.cir's figures against the definition in its header."""
+    v = r["vddv"]
+    return (r["win_min"] >= WIN_FRAC * v and r["lose_max"] <= LOSE_FRAC * v
+            and r["rst_out_max"] <= RST_OUT_FRAC * v and r["rst_drain_min"] >= RST_DRAIN_FRAC * v)
+
+
+def clock_point(variant, op: ng.OpPoint, work: Path, tclk: float, fault=None) -> dict:
+    """One run of benches/fmax.cir at clock period tclk: does the comparator decide 1 mV?"""
+    op = ng.OpPoint(op.corner, op.vdd, op.temp, op.mismatch, op.seed,
+                    {**op.params, "tclk": f"{tclk:.6g}"})
+    r = ng.run("fmax.cir", work, netlist(variant, fault), op)
+    if abs(r["tc"] / tclk - 1) > 1e-4:          # the deck prints 6 digits
+        raise BenchError(f"fmax.cir ran at {r['tc']:g} s, asked {tclk:g} s")
+    return {"tclk_ps": tclk * 1e12, "decides": decides(r), "vdd": r["vddv"],
+            **{k: r[k] for k in ("win_min", "lose_max", "rst_out_max", "rst_drain_min")}}
+
+
+def bisect_period(at, t_lo: float, t_hi: float, steps: int) -> dict:
+    """Shortest clock period at which at(t) -> True, by `steps` halvings of [t_lo, t_hi]
+    (at(t_hi) must be True; if at(t_lo) is True the answer is only bounded: t_lo)."""
+    if not at(t_hi):
+        raise BenchError(f"does not decide at the longest period {t_hi * 1e9:g} ns")
+    if at(t_lo):
+        return {"t_pass": t_lo, "t_fail": None}
+    lo, hi = t_lo, t_hi         # lo fails, hi decides
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if at(mid):
+            hi = mid
+        else:
+            lo = mid
+    return {"t_pass": hi, "t_fail": lo}
+
+
+def fmax(variant, op: ng.OpPoint, work: Path, fault=None, periods=FMAX_PERIODS,
+         steps: int = FMAX_STEPS) -> dict:
+    """The highest clock at which the comparator decides 1 mV (benches/fmax.cir's definition):
+    bisection over the clock period, `steps` runs between periods[0] and periods[1] after one
+    run at each end; then the period found times FMAX_CONFIRM must decide too (a comparator
+    that failed there would make the bisection's answer meaningless), and the decision delay
+    is measured at the period found.  One run folder per ngspice run under `work`."""
+    work = Path(work)
+    runs = []
+
+    def at(t):
+        r = clock_point(variant, op, work / f"run{len(runs):02d}", t, fault)
+        runs.append(r)
+        return r["decides"]
+    b = bisect_period(at, periods[0], periods[1], steps)
+    tp, tf = b["t_pass"], b["t_fail"]
+    for k in FMAX_CONFIRM:
+        if tf is not None and not at(tp * k):
+            raise BenchError(f"fmax: decides at {tp * 1e12:.1f} ps but not at {tp * k * 1e12:.1f} ps "
+                             f"({op.tag}): not monotone in the period")
+    d = delay(variant, op, work / "delay_at_fmax", fault, tclk=tp)
+    return {"t_pass_ps": tp * 1e12, "t_fail_ps": None if tf is None else tf * 1e12,
+            "f_max_ghz": 1 / tp / 1e9, "bounded_below_only": tf is None,
+            "f_fail_ghz": None if tf is None else 1 / tf / 1e9, "steps": steps,
+            "t_delay_at_fmax_ps": d["t_delay_ps"], "runs": runs}

@@ -11,6 +11,12 @@ typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with t
 .noise estimate per variant (cross-checks, and the previous TRNOISE bench for comparison, at
 the hot corner); 40-seed Monte Carlo offset at typical and the two extremes.
 
+Speed, in every form (compared, not graded): the decision delay (benches/delay.cir, 1 mV, periodic
+steady state) at every point of the form, with the noise bench's decision time (noise_traj.cir)
+beside it as its cross-check; the highest clock that still decides 1 mV (benches/fmax.cir,
+bisection over the period) at typical for every variant.  Post-layout runs also record the
+extracted wiring capacitance of the clock input, the cross-check of the clock-input energy.
+
 Transient noise (kusplit.sim.noisepoint): NOISE_DECISIONS decisions at every point, by count:
 a 95 % interval of about +-15 % (-13..-17 % / +16..+21 % measured), so that a point passes only with its upper bound under the
 limit (96 decisions gave +-35 %: the typical points, at 0.45 mV, had upper bounds over 0.6 mV).
@@ -27,6 +33,7 @@ from pathlib import Path
 import numpy as np
 
 from ..circuit import netlist as nl
+from ..signoff import parasitics as P
 from . import benches as B
 from . import ngspice as ng
 from .corners import GRID, HOT, HOT_CORNERS, SHORT, TYPICAL, Pool, label, tag
@@ -36,15 +43,18 @@ NOISE_DECISIONS = 320       # decisions per noise point
 FORMS = {
     "short": dict(points=SHORT, noise={"two": (TYPICAL,) + SHORT[1:3] + (HOT,)},
                   noise_all=(TYPICAL,), xcheck={("two", HOT)}, trnoise=False,
-                  noise_extra=0, mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10),
+                  noise_extra=0, mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10,
+                  fmax_points=(TYPICAL,)),
     # post-layout CI form: the short corners; transient noise only for the graded two-path
     # variant; no negative strikes (compared, not graded: the schematic run reports them)
     "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT)}, noise_all=(),
                  xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
-                 mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False),
+                 mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
+                 fmax_points=(TYPICAL,)),
     "full": dict(points=GRID, noise={v: SHORT[:3] + HOT_CORNERS for v in nl.VARIANTS},
                  noise_all=(), xcheck={(v, HOT) for v in nl.VARIANTS}, trnoise=True,
-                 noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10),
+                 noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10,
+                 fmax_points=(TYPICAL,)),
 }
 RESULTS = Path("build") / "bench"
 
@@ -71,11 +81,16 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     work = Path(root) / form
     t0 = time.time()
     res = {"form": form, "variants": {v: {"energy": [], "strike_pos": [], "strike_neg": [],
-                                          "noise_ac": [], "noise": [], "offset": [], "trip": []}
+                                          "noise_ac": [], "noise": [], "offset": [], "trip": [],
+                                          "delay": [], "fmax": []}
                                       for v in variants},
            "faults": {"merged_strike": [], "mn1_offset": None}, "errors": [],
            "source": "post-layout" if netlists is not None else "schematic"}
     R = res["variants"]
+    if netlists is not None:
+        # wiring capacitance on the clock input (Magic): the post-layout clock energy's cross-check
+        for v in variants:
+            R[v]["clk_wire_ff"] = P.caps(netlists[v])[0].get("CLK", 0.0) * 1e15
 
     # ---- stage 1: .noise screen (cheap), chooses the transient-noise points --------------
     pool = Pool(workers, quiet)
@@ -97,6 +112,12 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     pool = Pool(workers, quiet)
     points = {}
     source = "pex" if netlists is not None else "sch"
+    # the highest clock first (one job of about 15 sequential runs, it should not trail)
+    for v in variants:
+        for pt in cfg["fmax_points"]:
+            def fmjob(v=v, pt=pt):
+                R[v]["fmax"].append({**_pt(pt), **B.fmax(v, _op(pt), work / v / "fmax" / tag(pt))})
+            pool.add(f"fmax {v} {tag(pt)}", fmjob)
     for v in variants:
         ac = {(r["corner"], r["vdd"], r["temp"]): r for r in R[v]["noise_ac"]}
         npts = list(cfg["noise"].get(v, ())) + [p for p in cfg["noise_all"]
@@ -120,6 +141,11 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
             pool.add(f"trip {v} {tag(TYPICAL)}", tjob)
 
         for pt in cfg["points"]:
+            def djob(v=v, pt=pt):
+                w = work / v / "delay" / tag(pt)
+                R[v]["delay"].append({**_pt(pt), **B.delay(v, _op(pt), w / "delay"),
+                                      **B.decision_time(v, _op(pt), w / "traj")})
+            pool.add(f"delay {v} {tag(pt)}", djob)
             def ejob(v=v, pt=pt):
                 R[v]["energy"].append({**_pt(pt), **B.energy(v, _op(pt), work / v / "energy" / tag(pt))})
             pool.add(f"energy {v} {tag(pt)}", ejob)
@@ -163,7 +189,7 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     for v in variants:
         for o in R[v]["offset"]:
             _offset_stats(o)
-        for key in ("energy", "strike_pos", "strike_neg", "noise_ac", "noise", "trip"):
+        for key in ("energy", "strike_pos", "strike_neg", "noise_ac", "noise", "trip", "delay", "fmax"):
             R[v][key].sort(key=lambda r: (r["corner"], r["vdd"], r["temp"]))
     if res["faults"]["mn1_offset"]:
         _offset_stats(res["faults"]["mn1_offset"])

@@ -5,7 +5,9 @@ with its corner and variant, the margin, PASS/FAIL.  A row with no measurement
 is NOT MEASURED and makes the check fail (never a silent PASS).  The area row
 reads the layout's own report (build/layout/<variant>/kusplit_<variant>.json,
 written by kusplit.layout.build); without it the row is 'not measured'.
-Compared rows are printed beside the paper's figures, never graded.
+Compared rows are printed beside the paper's figures, never graded; so are the speed and
+clock-input rows (clock-input energy, decision delay, highest clock), each with its cross-checks,
+which, like the noise cross-checks, fail the check when a ratio leaves its band.
 The planted faults recorded by the campaign must be caught.
 """
 from __future__ import annotations
@@ -70,6 +72,8 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
         ent["extra"] = (f"95 % upper bound; fitted sigma {f['sigma']:.3g} mV, interval "
                         f"{f['ci_lo']:.3g}-{f['ci_hi']:.3g} mV, {f['n']} decisions")
     out["xchecks"] = xchecks(R)
+    out["speed"] = speed(R)
+    out["speed_xchecks"] = speed_xchecks(R)
     ent = graded("offset", [(o["rms_mv"], v, o["label"] + f" ({o['n']} seeds)", o["vdd"])
                             for v in R for o in R[v]["offset"] if "rms_mv" in o], "mV")
     if ent and ent.get("worst") is not None:
@@ -182,7 +186,195 @@ def _cmp(spec, rid, g: dict, raw):
 def ok(out: dict) -> bool:
     return (all(r["status"] == "PASS" for r in out["graded"]) and not any(
         n.startswith("bench error") for n in out["notes"]) and all(f["caught"] for f in out["faults"])
-        and all(x["ok"] for x in out.get("xchecks", [])))
+        and all(x["ok"] for x in out.get("xchecks", []))
+        and all(x["ok"] for x in out.get("speed_xchecks", [])))
+
+
+# ---- speed and clock input: compared rows, never graded ------------------------------------
+TYP = "tt/1.2 V/27 C"
+PAPER_CLOCK_GHZ = 1.0       # the seed paper's clock, Table III (this work: 1000 MHz at 1.2 V)
+# Cross-check bands (each catches a factor of 2, a swapped edge or sense, a min for a max):
+# (The ratios measured on the sizes before the issue-11 redesign, short corners, schematic and
+# extracted, every variant: 0.998-1.007, 1.000-1.001, 0.90-0.94 and 1.05-1.10.)
+DEC_BAND = (0.9, 1.2)       # decision delay (winner at 0.75 VDD) / noise_traj t_dec (outputs split
+                            # by VDD/2 at 1 mV): about 1 when the loser is near 0.25 VDD as the winner
+                            # passes 0.75 VDD (both outputs rise together before they split)
+STEADY_BAND = (0.99, 1.01)  # delay of evaluation 2 / evaluation 1: the periodic steady state
+FMAX_BAND = (0.6, 1.0)      # f_max * 2 t_delay: the evaluation half-period must hold the delay
+                            # (<= 1); the reset and the clock edges take the rest
+CLK_BAND = (0.8, 1.25)      # post-layout clock energy / (schematic's + C_wire(CLK) VDD^2): the
+                            # extracted wiring on CLK is charged from the clock once a cycle; its
+                            # couplings to nets that switch against CLK (CLKB) add a little more
+
+
+def _typ(lst):
+    return next((x for x in lst if x["label"] == TYP), None)
+
+
+def speed(R: dict) -> dict:
+    """Per variant: clock-input energy (typical, worst), decision delay (typical, slowest
+    corner measured) and the highest clock at typical, from whatever the campaign measured."""
+    out = {}
+    for v, d in R.items():
+        s = {}
+        e = d.get("energy", [])
+        if e:
+            et, ew = _typ(e), max(e, key=lambda x: x["e_clk_fj"])
+            s["e_clk"] = {x["label"]: {"e_clk_fj": x["e_clk_fj"], "e_clk_vi_fj": x["e_clk_vi_fj"],
+                                       "vdd": x["vdd"]} for x in e}
+            s["e_clk_typ"] = et["e_clk_fj"] if et else None
+            s["e_clk_vi_typ"] = et["e_clk_vi_fj"] if et else None
+            s["e_clk_worst"] = (ew["e_clk_fj"], ew["label"])
+        dl = d.get("delay", [])
+        if dl:
+            dt, ds = _typ(dl), max(dl, key=lambda x: x["t_delay_ps"])
+            s["delay_typ_ps"] = dt["t_delay_ps"] if dt else None
+            s["delay_slow"] = (ds["t_delay_ps"], ds["label"])
+            s["delay_n"] = len(dl)
+        f = _typ(d.get("fmax", []))
+        if f:
+            s["fmax_ghz"] = f["f_max_ghz"]
+            s["fmax_fail_ghz"] = f["f_fail_ghz"]
+            s["delay_at_fmax_ps"] = f["t_delay_at_fmax_ps"]
+        if "clk_wire_ff" in d:
+            s["clk_wire_ff"] = d["clk_wire_ff"]
+        out[v] = s
+    return out
+
+
+def _xc(v, label, what, ratio, band, detail):
+    return {"variant": v, "label": label, "what": what, "ratio": ratio, "band": band,
+            "ok": band[0] <= ratio <= band[1], "detail": detail}
+
+
+def speed_xchecks(R: dict) -> list[dict]:
+    """The decision delay against the noise bench's decision time and against its previous
+    evaluation; the highest clock against 1/(2 t_delay) at typical."""
+    out = []
+    for v, d in R.items():
+        for x in d.get("delay", []):
+            out.append(_xc(v, x["label"], "decision delay / noise_traj t_dec",
+                           x["t_delay_ps"] / x["t_dec_ps"], DEC_BAND,
+                           f"{x['t_delay_ps']:.1f} ps / {x['t_dec_ps']:.1f} ps"))
+            out.append(_xc(v, x["label"], "decision delay, evaluation 2 / evaluation 1",
+                           x["t_delay_ps"] / x["t_prev_ps"], STEADY_BAND,
+                           f"{x['t_delay_ps']:.1f} ps / {x['t_prev_ps']:.1f} ps"))
+        f, dt = _typ(d.get("fmax", [])), _typ(d.get("delay", []))
+        if f:
+            if not dt:
+                out.append({"variant": v, "label": f["label"], "what": "highest clock x 2 t_delay",
+                            "ok": False, "detail": "no decision delay at typical to compare with"})
+                continue
+            out.append(_xc(v, f["label"], "highest clock x 2 t_delay",
+                           f["f_max_ghz"] * 1e9 * 2 * dt["t_delay_ps"] * 1e-12, FMAX_BAND,
+                           f"{f['f_max_ghz']:.3f} GHz against 1/(2 x {dt['t_delay_ps']:.1f} ps) = "
+                           f"{1e3 / (2 * dt['t_delay_ps']):.3f} GHz"))
+    return out
+
+
+def clock_xchecks(out_s: dict, out_p: dict) -> list[dict]:
+    """Post-layout clock-input energy against the schematic's plus the extracted wiring
+    capacitance of CLK charged to VDD once a cycle, at every point both measured."""
+    out = []
+    for v, sp in out_p.get("speed", {}).items():
+        ss = out_s.get("speed", {}).get(v, {})
+        if "clk_wire_ff" not in sp or "e_clk" not in sp or "e_clk" not in ss:
+            continue
+        c = sp["clk_wire_ff"]
+        for lb, p in sp["e_clk"].items():
+            if lb not in ss["e_clk"]:
+                continue
+            pred = ss["e_clk"][lb]["e_clk_fj"] + c * p["vdd"] ** 2
+            out.append(_xc(v, lb, "post-layout clock energy / (schematic + C_wire VDD^2)",
+                           p["e_clk_fj"] / pred, CLK_BAND,
+                           f"{p['e_clk_fj']:.1f} fJ / ({ss['e_clk'][lb]['e_clk_fj']:.1f} + "
+                           f"{c:.2f} fF x {p['vdd']:g}^2 V^2 = {pred:.1f} fJ)"))
+    return out
+
+
+def _xc_line(x):
+    if "ratio" not in x:
+        return f"{x['what']}, {x['variant']} @ {x['label']}: {x['detail']} (FAILED)"
+    return (f"{x['what']}, {x['variant']} @ {x['label']}: {x['detail']}, ratio {x['ratio']:.3f} "
+            f"({'ok' if x['ok'] else 'OUTSIDE'} {x['band'][0]:g}..{x['band'][1]:g})")
+
+
+def speed_xcheck_lines(xs: list[dict]) -> list[str]:
+    """One line per check and variant (a single point in full; several as their range), then
+    every point outside its band in full."""
+    groups = {}
+    for x in xs:
+        groups.setdefault((x["what"], x["variant"]), []).append(x)
+    lines = []
+    for (what, v), g in groups.items():
+        if len(g) == 1:
+            lines.append(_xc_line(g[0]))
+            continue
+        r = [x["ratio"] for x in g if "ratio" in x]
+        bad = [x for x in g if not x["ok"]]
+        lines.append(f"{what}, {v}: {len(g)} points, ratio {min(r):.3f} to {max(r):.3f} "
+                     f"({'all within' if not bad else f'{len(bad)} OUTSIDE'} {g[0]['band'][0]:g}..{g[0]['band'][1]:g})")
+        lines += [f"  {_xc_line(x)}" for x in bad]
+    return lines
+
+
+def _ps(x):
+    return "-" if x is None else f"{x:.1f}"
+
+
+def _where(t, unit, fmt="{:.1f}"):
+    return "-" if not t else f"{fmt.format(t[0])} {unit} @ {t[1]}"
+
+
+def _fmax(s):
+    if s.get("fmax_ghz") is None:
+        return "-"
+    if s.get("fmax_fail_ghz") is None:
+        return f">= {s['fmax_ghz']:.3f} GHz (decides at the shortest period tried)"
+    return f"{s['fmax_ghz']:.3f} GHz (fails at {s['fmax_fail_ghz']:.3f})"
+
+
+def speed_md(out: dict) -> list[str]:
+    """Markdown table of the speed and clock-input rows of one campaign."""
+    sp = out.get("speed", {})
+    if not any(sp.values()):
+        return []
+    L = ["", "Speed and clock input (compared, not graded; 1 mV, 250 MHz unless stated):", "",
+         "| variant | clock input Q+ x VDD, typical | worst (where) | decision delay, typical | "
+         f"slowest (where) | highest clock, typical (paper {PAPER_CLOCK_GHZ:g} GHz) |",
+         "|---|---|---|---|---|---|"]
+    for v, s in sp.items():
+        L.append(f"| {v} | {_ps(s.get('e_clk_typ'))} fJ | {_where(s.get('e_clk_worst'), 'fJ')} | "
+                 f"{_ps(s.get('delay_typ_ps'))} ps | {_where(s.get('delay_slow'), 'ps')} | {_fmax(s)} |")
+    if out.get("speed_xchecks"):
+        L += ["", "Speed cross-checks:", ""] + [f"- {x}" for x in speed_xcheck_lines(out["speed_xchecks"])]
+    return L
+
+
+def speed_side_md(out_s: dict, out_p: dict) -> list[str]:
+    """Markdown: schematic and post-layout side by side for the speed and clock-input rows."""
+    ss, sp = out_s.get("speed", {}), out_p.get("speed", {})
+    L = ["", "Speed and clock input, schematic and post-layout (compared, not graded; 1 mV, "
+         "250 MHz unless stated):", "",
+         "| variant | row | schematic | post-layout |", "|---|---|---|---|"]
+    rows = (("clock input Q+ x VDD, typical", lambda s: f"{_ps(s.get('e_clk_typ'))} fJ"),
+            ("clock source integral v*i, typical", lambda s: f"{_ps(s.get('e_clk_vi_typ'))} fJ"),
+            ("clock input Q+ x VDD, worst", lambda s: _where(s.get("e_clk_worst"), "fJ")),
+            ("decision delay, typical", lambda s: f"{_ps(s.get('delay_typ_ps'))} ps"),
+            ("decision delay, slowest corner measured", lambda s: _where(s.get("delay_slow"), "ps")),
+            (f"highest clock deciding 1 mV, typical (paper {PAPER_CLOCK_GHZ:g} GHz)", _fmax),
+            ("decision delay at that clock", lambda s: f"{_ps(s.get('delay_at_fmax_ps'))} ps"))
+    for v in dict.fromkeys(list(ss) + list(sp)):
+        for name, fn in rows:
+            a = fn(ss[v]) if v in ss else "not run"
+            b = fn(sp[v]) if v in sp else "not run"
+            L.append(f"| {v} | {name} | {a} | {b} |")
+        if "clk_wire_ff" in sp.get(v, {}):
+            L.append(f"| {v} | clock input wiring capacitance (Magic) | - | {sp[v]['clk_wire_ff']:.2f} fF |")
+    xs = out_p.get("speed_xchecks", []) + clock_xchecks(out_s, out_p)
+    if xs:
+        L += ["", "Post-layout speed and clock-energy cross-checks:", ""] + [f"- {x}" for x in speed_xcheck_lines(xs)]
+    return L
 
 
 def _fmt(x, unit):
@@ -208,6 +400,7 @@ def report(out: dict, res: dict, unmet: bool = True) -> str:
         t = "-" if c["typ"] is None else f"{c['typ']:+.1f} %"
         rg = "-" if not c["range"] else f"{c['range'][0]:+.1f} to {c['range'][1]:+.1f} %"
         lines.append(f"| {c['id']} | {c['paper']} | {t} | {rg} |")
+    lines += speed_md(out)
     lines += ["", "Planted faults (must be caught):", ""]
     for f in out["faults"]:
         lines.append(f"- {f['fault']} -> {f['row']}: {'caught' if f['caught'] else 'NOT CAUGHT'} ({f['detail']})")
@@ -247,8 +440,20 @@ def table(out: dict) -> str:
     for f in out["faults"]:
         lines.append(f"fault {f['fault']}: {'caught' if f['caught'] else 'NOT CAUGHT'} by {f['row']}")
     lines += xcheck_lines(out)
+    lines += speed_lines(out)
     lines += [f"note: {n}" for n in out["notes"]]
     return "\n".join(lines)
+
+
+def speed_lines(out: dict, what: str = "") -> list[str]:
+    lines = []
+    for v, s in out.get("speed", {}).items():
+        if s:
+            lines.append(f"compared {what}{v}: clock input {_ps(s.get('e_clk_typ'))} fJ typical "
+                         f"(worst {_where(s.get('e_clk_worst'), 'fJ')}); decision delay "
+                         f"{_ps(s.get('delay_typ_ps'))} ps typical (slowest {_where(s.get('delay_slow'), 'ps')}); "
+                         f"highest clock {_fmax(s)} (paper {PAPER_CLOCK_GHZ:g} GHz)")
+    return lines + [f"speed cross-check {x}" for x in speed_xcheck_lines(out.get("speed_xchecks", []))]
 
 
 def side_by_side(out_s: dict, out_p: dict | None) -> str:
@@ -265,13 +470,19 @@ def side_by_side(out_s: dict, out_p: dict | None) -> str:
         lines.append(f"{'':<11} brief: {r['brief']}")
         if p is not None:
             lines.append(f"{'':<11} worst at: schematic {r['where']}; post-layout {p['where']}")
+    lines += speed_lines(out_s, "schematic ")
+    if out_p is not None:
+        lines += speed_lines(out_p, "post-layout ")
+        lines += [f"clock-energy cross-check {x}" for x in speed_xcheck_lines(clock_xchecks(out_s, out_p))]
     return "\n".join(lines)
 
 
 def ok_both(out_s: dict, out_p: dict | None) -> bool:
     return ok(out_s) and (out_p is None or all(r["status"] == "PASS" for r in out_p["graded"])
                           and not any(n.startswith("bench error") for n in out_p["notes"])
-                          and all(x["ok"] for x in out_p.get("xchecks", [])))
+                          and all(x["ok"] for x in out_p.get("xchecks", []))
+                          and all(x["ok"] for x in out_p.get("speed_xchecks", []))
+                          and all(x["ok"] for x in clock_xchecks(out_s, out_p)))
 
 
 def xcheck_lines(out: dict) -> list[str]:
@@ -304,6 +515,7 @@ def report_post(out_s: dict, out_p: dict, res_s: dict, res_p: dict, signoff: dic
         lines += ["", "Post-layout notes:", ""] + [f"- {n}" for n in out_p["notes"]]
     if out_p.get("xchecks"):
         lines += ["", "Post-layout noise cross-checks:", ""] + [f"- {x}" for x in xcheck_lines(out_p)]
+    lines += speed_side_md(out_s, out_p)
     lines += ["", "## Sign-off per variant", "",
               "| variant | area (um^2) | DRC violations (full deck, no density) | LVS | separation (um, pair: distance) | extracted caps | devices vs schematic |",
               "|---|---|---|---|---|---|---|"]

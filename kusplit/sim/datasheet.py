@@ -299,6 +299,57 @@ def plot_energy(d, v, out: Path):
     return True
 
 
+def speed_section(v, d, d_post=None) -> list[str]:
+    """Decision delay at every corner measured and the highest clock at typical, schematic and
+    post-layout side by side, with the cross-checks (compared, never graded)."""
+    runs = [("schematic", d)] + ([("post-layout", d_post)] if d_post else [])
+    if not any(x.get("delay") or x.get("fmax") for _, x in runs):
+        return []
+    L = ["", "## Speed (compared, not graded)", "",
+         "Decision delay (benches/delay.cir): from the clock's 50 % rising crossing to the winning "
+         "output's rising crossing of 0.75*VDD, 1 mV at 0.7 V, 250 MHz, 3 fF loads, in the periodic "
+         "steady state (the third evaluation; the first after the DC point is shown beside it).  The "
+         "figure is the slower of +1 mV (OUTP wins) and -1 mV (OUTM wins).  Cross-check: the noise "
+         "bench's own decision time (benches/noise_traj.cir, outputs split by VDD/2 at 1 mV), from "
+         "the same 50 % point.", ""]
+    outs = {w: {"speed": C.speed({v: x}), "speed_xchecks": C.speed_xchecks({v: x})} for w, x in runs}
+    dl = {w: {x["label"]: x for x in dd.get("delay", [])} for w, dd in runs}
+    labels = list(dict.fromkeys(lb for w in dl for lb in dl[w]))
+    if labels:
+        head = "| corner |" + "".join(f" {w} delay (ps) | +1 / -1 mV (ps) | first cycle (ps) | t_dec (ps) |"
+                                       for w, _ in runs)
+        L += [head, "|---|" + "---|---|---|---|" * len(runs)]
+        for lb in labels:
+            row = f"| {lb} |"
+            for w, _ in runs:
+                x = dl[w].get(lb)
+                row += (" - | - | - | - |" if x is None else
+                        f" {x['t_delay_ps']:.1f} | {x['t_pos_ps']:.1f} / {x['t_neg_ps']:.1f} | "
+                        f"{x['t_first_ps']:.1f} | {x['t_dec_ps']:.1f} |")
+            L.append(row)
+        L += [""] + [f"Slowest corner measured, {w}: {C._where(outs[w]['speed'][v].get('delay_slow'), 'ps')}."
+                     for w, _ in runs if outs[w]["speed"][v].get("delay_slow")]
+    L += ["", "Highest clock (benches/fmax.cir, typical only): the comparator decides 1 mV at a clock "
+          "period when, for +1 mV and for -1 mV, in the periodic steady state (three cycles checked "
+          "after two), the winning output is >= 0.75*VDD and the losing output <= 0.25*VDD at the end "
+          "of the evaluation half-period, and the outputs are <= 0.1*VDD and the preamplifier drains "
+          ">= 0.9*VDD at the end of the reset half-period.  The period is bisected between 0.25 ns and "
+          "4 ns in 10 steps (edges 50 ps at every period); 1.1 and 1.5 times the period found must "
+          f"decide too.  The seed paper ran its comparator at {C.PAPER_CLOCK_GHZ:g} GHz (Table III, 65 nm).", "",
+          "| | " + " | ".join(w for w, _ in runs) + " |", "|---|" + "---|" * len(runs)]
+    for name, fn in (("highest clock deciding 1 mV", C._fmax),
+                     ("decision delay at that clock", lambda s: f"{C._ps(s.get('delay_at_fmax_ps'))} ps"),
+                     ("decision delay at 250 MHz", lambda s: f"{C._ps(s.get('delay_typ_ps'))} ps")):
+        L.append(f"| {name} | " + " | ".join(fn(outs[w]["speed"][v]) for w, _ in runs) + " |")
+    xs = [(w, outs[w]["speed_xchecks"]) for w, _ in runs]
+    if d_post is not None:
+        xs.append(("post-layout", C.clock_xchecks(outs["schematic"], outs["post-layout"])))
+    if any(x for _, x in xs):
+        L += ["", "Cross-checks (each ratio within its band, or the check fails):", ""]
+        L += [f"- {w}: {line}" for w, x in xs for line in C.speed_xcheck_lines(x)]
+    return L
+
+
 def write(res: dict, docs: Path = DOCS, layout_root: Path = C.LAYOUT, res_post: dict | None = None) -> list[Path]:
     docs = Path(docs)
     docs.mkdir(exist_ok=True)
@@ -366,12 +417,28 @@ def _markdown(res, v, d, own, chk, pngs, spec, post=None, res_post=None):
           "The clock-input figure (charge the clock source delivers while charging the CLK gates, times "
           "VDD) is printed beside it but not graded: that energy is spent by the clock driver, which "
           "belongs to the clock tree, not to this block.  The clock source's own energy integral(v*i) is "
-          "smaller, because most of that charge flows while the CLK voltage is still rising.", "",
-          "| corner | VDD energy (fJ) | clock Q+ x VDD (fJ) | clock integral v*i (fJ) |", "|---|---|---|---|"]
+          "smaller, because most of that charge flows while the CLK voltage is still rising.", ""]
+    dp = res_post["variants"].get(v) if res_post else None
+    pe = {e["label"]: e for e in (dp or {}).get("energy", [])}
+    if pe:
+        L += ["Schematic and post-layout side by side (the extracted wiring on CLK is charged from the "
+              "clock source every cycle: it adds to Q+ x VDD, and, being a capacitance that gives its "
+              "charge back, little to the source's integral v*i):", "",
+              "| corner | VDD energy (fJ) | clock Q+ x VDD (fJ) | clock integral v*i (fJ) | post-layout VDD "
+              "energy (fJ) | post-layout clock Q+ x VDD (fJ) | post-layout clock integral v*i (fJ) |",
+              "|---|---|---|---|---|---|---|"]
+    else:
+        L += ["| corner | VDD energy (fJ) | clock Q+ x VDD (fJ) | clock integral v*i (fJ) |", "|---|---|---|---|"]
     for e in d["energy"]:
-        L.append(f"| {e['label']} | {e['e_fj']:.1f} | {e['e_clk_fj']:.1f} | {e['e_clk_vi_fj']:.1f} |")
+        row = f"| {e['label']} | {e['e_fj']:.1f} | {e['e_clk_fj']:.1f} | {e['e_clk_vi_fj']:.1f} |"
+        if pe:
+            p = pe.get(e["label"])
+            row += (" - | - | - |" if p is None else
+                    f" {p['e_fj']:.1f} | {p['e_clk_fj']:.1f} | {p['e_clk_vi_fj']:.1f} |")
+        L.append(row)
     if "energy" in pngs:
         L += ["", f"![energy](datasheet-{v}-energy.png)"]
+    L += speed_section(v, d, dp)
     L += noise_section(v, d, pngs, res_post["variants"].get(v) if res_post else None)
     L += ["", "## Offset (Monte Carlo)", "",
           "Fixed seeds 1..N, `.lib cornerMOSlv.lib mos_<corner>_mismatch` with `.options seed=N`, one "

@@ -41,7 +41,8 @@ kusplit layout --variant V -o DIR # the GDS (kit SG13_dev PCells, our placer and
 kusplit signoff [--variant V]     # layout, kit DRC (full deck, --no_density), kit LVS,
                                   # tail-path separation rule, Magic extraction + device check
 kusplit drc|lvs --variant V       # one sign-off step on a built layout
-kusplit bench [--full]            # decisions, then energy, noise, offset MC, strikes over corners
+kusplit bench [--full]            # decisions, then energy, noise, offset MC, strikes, decision
+                                  # delay over corners; the highest clock at typical
 kusplit bench --post-layout       # the same benches on the extracted layouts
 kusplit check [--post-layout]     # every measured figure against the frozen table
 kusplit datasheet                 # docs/datasheet-<variant>.md with plots
