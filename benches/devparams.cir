@@ -30,6 +30,11 @@ XMLON dl gl vdd vdd sg13_lv_pmos w={w_lin} l={l_lin} ng={ng_lin}
 * tail capacitor: gate on VDD, channel on the tail node at 0.1 V
 VT vt 0 0.1
 XMCT vt vdd vt 0 sg13_lv_nmos w={w_ct} l={l_ct} ng=1
+* tail switch M5 (gate CLK = VDD): a long device that limits the current the pair integrates
+* with; source on the tail (0.1 V), drain on the common source (0.3 V)
+VT5 t5 0 0.1
+VS5 s5 0 0.3
+XM5 s5 vdd t5 0 sg13_lv_nmos w={w_m5} l={l_m5} ng=1
 
 .control
 op
@@ -41,9 +46,20 @@ let in_cdd = @n.xmcut.nsg13_lv_nmos[cjd] + @n.xmcut.nsg13_lv_nmos[cgdol]
 let rst_cdd = @n.xmrst.nsg13_lv_pmos[cjd] + @n.xmrst.nsg13_lv_pmos[cgdol]
 let lin_cgg = @n.xmlin.nsg13_lv_pmos[cgg] + @n.xmlin.nsg13_lv_pmos[cgsol] + @n.xmlin.nsg13_lv_pmos[cgdol]
 let ct_c = @n.xmct.nsg13_lv_nmos[cgg] + @n.xmct.nsg13_lv_nmos[cgsol] + @n.xmct.nsg13_lv_nmos[cgdol]
-print in_gm in_id in_vth in_cdd rst_cdd lin_cgg ct_c
+let m5_id = @n.xm5.nsg13_lv_nmos[ids]
+print in_gm in_id in_vth in_cdd rst_cdd lin_cgg ct_c m5_id
+let ihalf = -m5_id/2
+set ih = "$&ihalf"
 dc VSS2 0 0.6 0.002
 meas dc vs_f when i(VDD2)=-0.5u cross=1
+* the input devices (one side, whole width) at half the tail current: where they integrate
+meas dc vs_i when i(VDD2)=$ih cross=1
+set vsi = "$&vs_i"
+alter VSS2 dc = $vsi
+op
+let li_gm = @n.xmcut.nsg13_lv_nmos[gm]
+let li_id = @n.xmcut.nsg13_lv_nmos[ids]
+print li_gm li_id
 dc VGL 1.32 0 -0.002
 meas dc lin_on when i(VDL)=0.5u cross=1
 let lin_vt = v(vdd)[0] - lin_on

@@ -19,7 +19,7 @@ from .sizing import SIZING
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 Q_STRIKE = 71e-15          # C, brief
-C_WIRE = 1.0e-15           # F per preamplifier drain, routing estimate (checked after extraction)
+C_WIRE = 9.5e-15           # F per preamplifier drain: the extracted two-path layout's drain wiring
 C_LOAD = 3e-15             # F per output, bench load
 GAMMA = 0.8                # channel noise factor between weak (n/2) and strong (2n/3) inversion
 CORNERS = (("tt", 1.2, 27.0), ("ss", 1.08, 125.0), ("ff", 1.32, -55.0), ("ss", 1.08, -55.0))
@@ -39,7 +39,8 @@ def device_params(corner: str, vdd: float, temp: float, workroot: Path) -> dict:
                w_rst=_um(s["MRST"].w_um), l_rst=_um(s["MRST"].l_um),
                w_lin=_um(s["MLIN"].w_um), l_lin=_um(s["MLIN"].l_um),
                ng_lin=round(s["MLIN"].w_um / s["MLIN"].finger_um),
-               w_ct=_um(s["CT"].w_um), l_ct=_um(s["CT"].l_um))
+               w_ct=_um(s["CT"].w_um), l_ct=_um(s["CT"].l_um),
+               w_m5=_um(s["M5"].w_um), l_m5=_um(s["M5"].l_um))
     op = ng.OpPoint(corner, vdd, temp, params=par)
     return ng.run("devparams.cir", Path(workroot) / op.tag, _EMPTY, op)
 
@@ -53,8 +54,10 @@ def analyse(p: dict, vdd: float, temp: float) -> dict:
     ct = p["ct_c"]
     vsf = p["vs_f"]
     gm_id0 = p["in_gm"] / p["in_id"]                                # at the start (Vs = 0)
-    gm_id_wi = 1.0 / (1.3 * vt)                                     # near cut-off (weak inversion)
-    gm_id = math.sqrt(gm_id0 * gm_id_wi)                            # geometric mean over the integration
+    # the tail switch limits the current (section 9): each side integrates with half of it, at
+    # the gm/Id the input device has there (devparams.cir: the source where it carries I_t/2)
+    i_tail = p["m5_id"]
+    gm_id = p["li_gm"] / p["li_id"]
     # drain drop that the tail capacitor allows, and what the rails allow
     dv_tail = ct * vsf / (2 * cp)
     if dv_tail <= vdd - vsf:
@@ -95,7 +98,8 @@ def analyse(p: dict, vdd: float, temp: float) -> dict:
         allowed = q_tail / (2 * cp)
         c_eff = q_tail / vsf if vsf > 0 else 0.0
         left[n] = allowed if allowed <= vdd - vsf else vdd - 2 * cp * vdd / (c_eff + 2 * cp)
-    return dict(cp=cp, ct=ct, vsf=vsf, gm_id0=gm_id0, gm_id=gm_id, dv_tail=dv_tail, dv_cm=dv_cm,
+    t_int = 2 * cp * dv_dec / i_tail                                # to the latch turn-on
+    return dict(cp=cp, ct=ct, vsf=vsf, gm_id0=gm_id0, gm_id=gm_id, i_tail=i_tail, t_int=t_int, dv_tail=dv_tail, dv_cm=dv_cm,
                 dv_dec=dv_dec, gain=gain, gain_paper=gain_paper, e_pre=e_pre, e_latch=e_latch,
                 e_clk=e_clk, energy=energy, noise=noise, vn_int=math.sqrt(vn_int2),
                 off_in=off_in, off_beta=off_beta, off_latch=off_latch, offset=offset,
@@ -116,7 +120,9 @@ def table(workroot: Path) -> str:
     add("Cp per drain (fF)", f("{:.2f}", "cp", 1e15))
     add("C_tail, whole (fF)", f("{:.0f}", "ct", 1e15))
     add("input pair cut-off V_s,f (V)", f("{:.3f}", "vsf"))
-    add("gm/Id at start / mean (1/V)", [f"{a['gm_id0']:.1f} / {a['gm_id']:.1f}" for _, a in rows])
+    add("tail current I_t, all paths (uA)", f("{:.1f}", "i_tail", 1e6))
+    add("gm/Id at Vs = 0 / at I_t/2 per side (1/V)", [f"{a['gm_id0']:.1f} / {a['gm_id']:.1f}" for _, a in rows])
+    add("integration to latch turn-on 2 Cp dV/I_t (ps)", f("{:.0f}", "t_int", 1e12))
     add("drain drop the tail allows C_t V_s,f/2Cp (V)", f("{:.2f}", "dv_tail"))
     add("drain drop, rail-limited (V)", f("{:.2f}", "dv_cm"))
     add("latch PMOS turn-on |Vgs| at 0.5 uA (V)", f("{:.3f}", "lin_vt"))

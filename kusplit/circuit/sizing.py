@@ -37,9 +37,16 @@ SIZING = {
                  "large margin; small so its drain and Miller capacitance stay a minor part of Cp.  "
                  "(0.6 um saves about 1.6 fJ on a fixed extracted layout, but the routing it led to "
                  "cost more than that on the four-path layout: kept at 1 um.)"),
-    "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 2.0, 0.13, True,
-               "Wide enough that Vs follows the tail capacitor (switch resistance x C_tail << "
-               "integration time); a quarter (0.5 um) is still above W_min."),
+    "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 1.0, 0.3, True,
+               "A current limiter, not a switch: the pair integrates with the tail current it "
+               "passes (I_t 35-120 uA over the corners, docs/hand-analysis.md section 9), in weaker "
+               "inversion (gm/Id about 14 instead of 6-8 with the 2 um / 0.13 um switch, whose tail "
+               "followed the capacitor at Vs = 0.1-0.2 V), for longer before the latch takes over.  "
+               "Extracted two-path layout at ff/1.2 V/125 C: impulse-sensitivity noise estimate "
+               "0.78 -> 0.60 mV, energy at ff/1.32 V/125 C 154.5 -> 151.5 fJ, struck output at "
+               "ss/1.08 V/-55 C 1.07 -> 0.96 V (limit 0.81 V).  W/L 0.8/0.3 gave 0.58 mV but 0.80 V "
+               "struck (too little margin); L 0.5-0.7 limits harder but widens the tail row beyond "
+               "the four-path layout's 400 um^2.  A quarter (0.25 um) is above W_min."),
     "M5R": Size("tail capacitor reset (gate CLKB)", kit.NMOS, 0.8, 0.13, True,
                 "Empties C_tail to VSS within the reset half period; a quarter is 0.2 um >= W_min."),
     "CT": Size("tail MOS capacitor (NMOS, gate VDD, n+ channel on the tail)", kit.NMOS, 10.0, 2.0, True,

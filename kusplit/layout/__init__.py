@@ -171,6 +171,7 @@ def build(variant: str, outdir, sep: float = DEFAULT_SEP, fault: str | None = No
     cv_img = Canvas(ly, top, _rot(c, Y))
     terms = []
     walls = {"n": [], "p": []}
+    canon = {"n": [], "p": []}          # the walls of the lower half (their contacts are mirrored)
     cells = {}
     for g in paths + [lp]:
         for tag, t in g.draw(cv):
@@ -178,6 +179,7 @@ def build(variant: str, outdir, sep: float = DEFAULT_SEP, fault: str | None = No
         for tag, t in g.draw(cv_img):
             terms.append(RTerm(img.get(t.net, t.net), round(2 * c - t.x, 4), round(2 * Y - t.y, 4), "img:" + tag))
         walls[g.kind] += g.walls() + [_rbox(w, c, Y) for w in g.walls()]
+        canon[g.kind] += g.walls()
         for tag, sym, centre, box in g.cells():
             cells[tag] = (box, "img:" + tag)
             cells["img:" + tag] = (_rbox(box, c, Y), tag)
@@ -194,8 +196,11 @@ def build(variant: str, outdir, sep: float = DEFAULT_SEP, fault: str | None = No
             for w in (db.DBox(a.x + a.width - T.TAP_W, y0, b.x + T.TAP_W, y0 + T.TAP_W),
                       db.DBox(a.x + a.width - T.TAP_W, y1 - T.TAP_W, b.x + T.TAP_W, y1)):
                 walls["n"] += [w, _rbox(w, c, Y)]
+                canon["n"].append(w)
     for kind in ("n", "p"):
-        draw_rings(cv, walls[kind], kind)
+        self_walls = ln.walls() if kind == ln.kind else []
+        draw_rings(cv, walls[kind], kind, contact_sets=(
+            (canon[kind], lambda x, y: (round(2 * c - x, 4), round(2 * Y - y, 4))), (self_walls, None)))
     groups = paths + [lp, ln]
     ext = [g.extent() for g in groups] + [_rbox(g.extent(), c, Y) for g in paths + [lp]]
     half_w = max(max(c - e.left, e.right - c) for e in ext) + 0.15

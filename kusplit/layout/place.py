@@ -193,10 +193,14 @@ def wall_centrelines(walls) -> list:
     return out
 
 
-def draw_rings(cv: Canvas, walls: list, kind: str):
+def draw_rings(cv: Canvas, walls: list, kind: str, contact_sets=None):
     """Activ + Metal1 (+ pSD for p-taps) of all walls of one kind, and contacts on a 0.5 um
     pitch along every wall centre line (a contact closer than Cnt.b to one already placed is
-    skipped, so shared walls and corners get one set)."""
+    skipped, so shared walls and corners get one set).  contact_sets: (walls, image) pairs
+    whose contacts are placed instead, each set on its own walls, with image(x, y) giving each
+    contact's image as well (None for a set that is its own image): a wall that two cells of a
+    group share then gets the same contacts as its image, whichever of the two walls is met
+    first (the walls of the upper half are met in the mirrored order)."""
     reg = db.Region()
     for w in walls:
         reg.insert(w.to_itype(T.DBU))
@@ -206,9 +210,20 @@ def draw_rings(cv: Canvas, walls: list, kind: str):
             cv.poly(ld, p)
     if kind == "n":
         cv.region(T.PSD, reg.sized(round(T.PSD_PTAP_ENC / T.DBU)))
+    c = T.CNT / 2
+    for ws, image in (contact_sets if contact_sets is not None else ((walls, None),)):
+        for x, y in ring_contacts(ws):
+            cv.box(T.CONT, x - c, y - c, x + c, y + c)
+            if image is not None:
+                xi, yi = image(x, y)
+                cv.box(T.CONT, xi - c, yi - c, xi + c, yi + c)
+    return reg
+
+
+def ring_contacts(walls: list) -> list:
+    """Contact centres on a 0.5 um pitch along every wall centre line (one set per place)."""
     placed = []
     grid = {}
-    c = T.CNT / 2
     for x0, y0, x1, y1 in sorted(wall_centrelines(walls), key=lambda s: (s[1], s[0], s[3], s[2])):
         L = math.hypot(x1 - x0, y1 - y0)
         n = int(L / T.TAP_CNT_PITCH + 1e-6)
@@ -226,8 +241,7 @@ def draw_rings(cv: Canvas, walls: list, kind: str):
                 continue
             grid.setdefault(key, []).append((x, y))
             placed.append((x, y))
-            cv.box(T.CONT, x - c, y - c, x + c, y + c)
-    return reg
+    return placed
 
 
 def gap(a: Group, b: Group, sep: float, axis: str) -> float:

@@ -13,8 +13,8 @@ the hardest corner for the strike). `--write` refreshes the table below.
 ## 1. Circuit and what the numbers stand for
 
 Preamplifier: NMOS input pair (6 µm / 0.2 µm per side, in slices), PMOS drain resets (gate CLK), per
-tail path a clocked tail switch M5 (gate CLK) from the path's common source `VS<k>` to its tail node
-`VT<k>`, a tail MOS capacitor on `VT<k>` and its reset (gate CLKB). Latch: PMOS inputs whose gates are
+tail path a clocked tail device M5 (gate CLK; since section 9 a current limiter, 1 µm / 0.3 µm in
+all) from the path's common source `VS<k>` to its tail node `VT<k>`, a tail MOS capacitor on `VT<k>` and its reset (gate CLKB). Latch: PMOS inputs whose gates are
 the preamplifier drains, cross-coupled inverters, output resets (gate CLKB), an equaliser between the
 latch's internal nodes XP/XM (gate CLKB: they float in reset and otherwise carry the last decision
 into the next one, which the extracted layout showed as alternating answers at ±2 mV), clock
@@ -22,30 +22,35 @@ inverter inside.
 Evaluation is CLK high (2 ns at 250 MHz).
 
 * `Cp` = input-device drain junction + overlap, reset-PMOS drain, latch-input PMOS gate (with
-  overlaps), plus 1 fF routing estimate per drain (to be replaced by the extracted value).
+  overlaps), plus 9.5 fF of wiring per drain (the extracted two-path layout).
 * `V_s,f` = common-source voltage at which one input device (the whole side) carries only 0.5 µA with
   its gate at Vcm = 0.7 V: that current moves a 9 fF drain by 0.1 V in the 2 ns evaluation, so it is
   where the pair has, for this clock, stopped.
 * `C_tail` = gate capacitance of the NMOS tail capacitor at its bias (PSP `cgg` plus overlaps).
+* `I_t` = what M5 passes with its gate at VDD, its source on the tail (0.1 V) and its drain at
+  0.3 V, all paths together; `gm/Id` of the input pair is taken where one side carries `I_t/2`
+  (section 9; at the freeze it was the geometric mean of its start and cut-off values).
 
 <!-- handcalc:begin -->
 | quantity | tt 1.2 V 27 C | ss 1.08 V 125 C | ff 1.32 V -55 C | ss 1.08 V -55 C |
 |---|---|---|---|---|
-| Cp per drain (fF) | 7.33 | 7.37 | 7.35 | 7.37 |
+| Cp per drain (fF) | 15.83 | 15.87 | 15.85 | 15.87 |
 | C_tail, whole (fF) | 254 | 239 | 269 | 247 |
 | input pair cut-off V_s,f (V) | 0.390 | 0.414 | 0.378 | 0.262 |
-| gm/Id at start / mean (1/V) | 5.7 / 13.0 | 5.2 / 10.8 | 5.8 / 15.4 | 8.1 / 18.3 |
-| drain drop the tail allows C_t V_s,f/2Cp (V) | 6.76 | 6.71 | 6.91 | 4.39 |
-| drain drop, rail-limited (V) | 1.13 | 1.02 | 1.25 | 1.02 |
+| tail current I_t, all paths (uA) | 131.2 | 70.1 | 213.2 | 111.9 |
+| gm/Id at Vs = 0 / at I_t/2 per side (1/V) | 5.7 / 11.6 | 5.2 / 11.9 | 5.8 / 11.3 | 8.1 / 14.1 |
+| integration to latch turn-on 2 Cp dV/I_t (ps) | 88 | 158 | 53 | 146 |
+| drain drop the tail allows C_t V_s,f/2Cp (V) | 3.13 | 3.11 | 3.20 | 2.04 |
+| drain drop, rail-limited (V) | 1.07 | 0.95 | 1.18 | 0.96 |
 | latch PMOS turn-on |Vgs| at 0.5 uA (V) | 0.363 | 0.348 | 0.358 | 0.515 |
-| preamp gain at latch turn-on (V/V) | 4.7 | 3.8 | 5.5 | 9.4 |
-| energy: drains / latch / CLKB (fJ) | 20.0 / 9.4 / 6.7 | 16.2 / 7.6 / 5.5 | 24.3 / 11.3 / 8.2 | 16.2 / 7.6 / 5.5 |
-| **energy per comparison (fJ)** | 36 | 29 | 44 | 29 |
-| **input-referred noise (mV rms)** | 0.66 | 0.86 | 0.52 | 0.39 |
-| offset: pair Vt / pair beta / latch (mV) | 5.0 / 0.5 / 1.3 | 5.0 / 0.6 / 1.6 | 5.0 / 0.4 / 1.1 | 5.0 / 0.4 / 0.6 |
-| **offset sigma (mV)** | 5.2 | 5.3 | 5.2 | 5.1 |
+| preamp gain at latch turn-on (V/V) | 4.2 | 4.1 | 4.0 | 7.2 |
+| energy: drains / latch / CLKB (fJ) | 40.5 / 9.4 / 6.7 | 32.7 / 7.6 / 5.5 | 49.4 / 11.3 / 8.2 | 32.8 / 7.6 / 5.5 |
+| **energy per comparison (fJ)** | 57 | 46 | 69 | 46 |
+| **input-referred noise (mV rms)** | 0.48 | 0.56 | 0.42 | 0.30 |
+| offset: pair Vt / pair beta / latch (mV) | 5.0 / 0.6 / 1.4 | 5.0 / 0.5 / 1.5 | 5.0 / 0.6 / 1.5 | 5.0 / 0.5 / 0.8 |
+| **offset sigma (mV)** | 5.3 | 5.3 | 5.3 | 5.1 |
 | tail step 71 fC on C_t, C_t/2, C_t/4 (V) | 0.28 / 0.56 / 1.12 | 0.30 / 0.59 / 1.19 | 0.26 / 0.53 / 1.06 | 0.29 / 0.58 / 1.15 |
-| drain drop left when struck: unhardened / one of 2 / one of 4 (V) | 1.00 / 1.08 / 1.11 | 0.89 / 0.96 / 1.00 | 1.12 / 1.19 / 1.23 | 0.00 / 0.96 / 1.00 |
+| drain drop left when struck: unhardened / one of 2 / one of 4 (V) | 0.83 / 0.96 / 1.03 | 0.73 / 0.85 / 0.92 | 0.95 / 1.07 / 1.14 | 0.00 / 0.86 / 0.92 |
 | latch fires (drop left > turn-on): unhardened / two / four | yes / yes / yes | yes / yes / yes | yes / yes / yes | NO / yes / yes |
 <!-- handcalc:end -->
 
@@ -255,3 +260,88 @@ the schematic.  No limit moves: the sign-off redesign (the next issue) has to cu
 share (more gain before the latch turns on: more drain capacitance or a later latch turn-on), and
 the resets' (release them before the preamplifier starts, or give the outputs more
 capacitance), and pay for it in the energy row.
+
+## 9. The sign-off redesign (issue 11): the tail current, and what the strike row costs
+
+Every figure in this section was measured: on the schematic of the two-path variant with a
+wiring estimate added (4 fF on each drain, 3 fF on each output, 1.5 fF on X, 3 fF on CLKB, 1 fF
+on each common source; energy at ff / 1.32 V / 125 °C, the struck winning output at
+ss / 1.08 V / −55 °C against 0.81 V, and the impulse-sensitivity noise estimate with every
+device, `noise_isf.cir`, at ff / 1.2 V / 125 °C, the worst hot corner of the previous full grid),
+or on Magic extractions of candidate layouts where it says so.  The estimate is what the
+transient-noise bench measures within 0.9–1.05 (section 8).
+
+**Why the previous design was noisy: the tail switch did not limit the current.**  With
+M5 = 2 µm / 0.13 µm the common source follows the 250 fF tail capacitor, which hardly moves
+(0.17 V at the end of an evaluation).  The noise-free trajectory at ff / 1.2 V / 125 °C shows the
+latch outputs leaving 0 V after 134–150 ps, at a drain drop of 0.83–0.92 V, with the common source
+at 0.18–0.20 V: the pair integrates in strong inversion (gm/Id 6–8) at a large current, so the
+integrated charge per unit of noise is small and the latch takes over early.  A long M5 limits
+the tail current (the table above: I_t = 70–213 µA over the corners with 1 µm / 0.3 µm), the pair
+works at I_t/2 per side in moderate inversion (gm/Id 11–14) and integrates for longer:
+
+| M5 per path (schematic + wiring estimate) | noise estimate (mV) | energy (fJ) | struck output (V) |
+|---|---|---|---|
+| 1 µm / 0.13 µm (previous) | 0.750 | 112.4 | 1.080 |
+| 0.25 µm / 0.13 µm | 0.585 | 108.7 | 1.079 |
+| 0.35 µm / 0.7 µm | 0.499 | 110.0 | 1.023 |
+| 0.5 µm / 1.0 µm | 0.495 | 112.9 | 0.926 |
+| 0.2 µm / 0.5 µm | 0.488 | 107.9 | 0.679 |
+
+The noise falls by a third at no cost in energy; the price is paid in the strike row.  Other levers
+measured at M5 = 0.35/0.7 (two-path, same bench): input pair 8 µm: 0.458 mV, 118.3 fJ (with
+C_t 12 µm); 10 µm: 0.434 mV, 119.2 fJ; input pair L = 0.3 µm: worse (0.524 mV); latch input PMOS
+1 µm: −6 fJ, same noise; drain wiring 4 → 7 fF: 0.461 mV but struck output 0.36 V; drain-gated
+output pull-downs in place of the CLKB output resets (tried on the previous tail): 0.75 → 0.57 mV
+for +18 fJ.
+
+**What the strike row costs.**  A positive strike cuts the struck slice off; the surviving one
+must pull the drains past the latch PMOS turn-on (0.515 V at ss / −55 °C) with half the tail and
+half the capacitor, and the latch must then finish within the 2 ns half period at the slowest
+corner.  Its capacity `(C_t/2)·V_s,f/(2Cp)` must cover that drop where `V_s,f` is smallest
+(0.26 V at ss / −55 °C), so the unstruck comparator at the fast corner (`V_s,f` 0.41 V) could drop
+the drains by more than `2 · 0.41/0.26 ≈ 3` times the latch threshold: **the drain swing is
+rail-limited at every corner**, and the dynamic bias saves no energy in this product.  The
+energy then goes as `2·Cp_eff·VDD·ΔV` with ΔV ≈ 1.17 V at ff / 1.32 V / 125 °C, where `Cp_eff`
+includes the input pair's gate charge once the pair is driven into triode at the end of the
+fall.  Measured by splitting the supply (same bench, 0.4/0.7 tail, 10 µm pair, 1 µm latch input):
+drain resets 65.4 fJ, latch PMOS 38.1 fJ, clock inverter 15.3 fJ, tail capacitor 0.5 fJ of
+119.3 fJ.  Noise wants Cp (input pair `∝ 1/(Cp·ΔV·gm/Id)`) and a late latch (the X nodes'
+capacitance and the equaliser measurably delay it: removing the equaliser, with X then inside the
+latch PCells, raised the estimate from 0.49 to 0.61 mV); energy wants neither; the strike wants
+a large C_t and tail current, and a fast latch at ss / −55 °C.  The schematic with a wiring
+estimate is optimistic for the strike: the same sizes extracted gave 0.72 V where the estimate
+model gave 1.07 V.
+
+**Extracted candidates** (Magic, kit DRC 0 and LVS match for every layout listed; two-path unless
+stated; figures as above):
+
+| floorplan | sizes (input pair, M5 total, C_t, latch input) | area (µm²) | E (fJ) | struck (V) | noise est. (mV) |
+|---|---|---|---|---|---|
+| previous layout, previous sizes | 6 µm, 2/0.13, 10×2, 2 µm | 390 | 154.5 | 1.07 | 0.78 |
+| **previous layout, M5 1 µm / 0.3 µm (kept)** | 6, 1/0.3, 10×2, 2 | 390 | 151.5 | 0.96 | 0.60 |
+| same, unhardened | | 390 | 158.5 | – | 0.60 |
+| previous layout, M5 0.8 µm / 0.3 µm | 6, 0.8/0.3, 10×2, 2 | 390 | 150.7 | 0.80 | 0.58 |
+| previous layout | 10 µm, 0.8/0.7, 12×2, 2 | 461 | 168.6 | 0.51 | 0.43 |
+| previous layout | 6, 1/0.7, 12×2, 1 | 423 | 154.4 | 0.52 | 0.46 |
+| latch stacks whole per row, tail reset beside the pair | 6, 1/0.7, 14×2, 1 | 455 | 139.0 | 0.94 | 0.53 |
+| same, four-path | | 446 | 150.2 | – | 0.53 |
+| same | 8, 1/0.7, 9×3, 1 | 400 | 146.3 | 0.72 | 0.49 |
+| same | 10, 1/0.7, 9×3, 1 | 408 | 152.6 | 0.67 | 0.45 |
+| + clock NMOS beside the tail resets, equaliser removed | 8, 1.2/0.7, 12×2, 1 | 346 | 128.0 | 0.91 | 0.61 |
+| + equaliser back | 8, 2/0.5, 10×2, 2 | 330 | 149.5 | 1.00 | 0.58 |
+| same, four-path / unhardened | | 398 / 330 | 181.6 / 161.1 | – | 0.53 / 0.69 |
+| slices side by side through the centre, latch halves above and below | 10, 0.8/0.7, 12×2, 2 | 331 | 197.1 | 0.00 | 0.40 |
+| latch as a column, slices left and right, a channel for the crossing nets | 10, 0.8/0.7, 12×2, 2 | 387 | 213.8 | −0.02 | – |
+
+No candidate met the energy target of the issue (135 fJ) together with a noise estimate that
+keeps the 95 % upper bound under 0.6 mV at every hot corner (about 0.45 mV or less), the strike
+row, and the four-path's 400 µm².  The kept change is the one that improves the signed-off
+comparator on every row at once without touching the layout: M5 = 1 µm / 0.3 µm (0.5 µm per
+two-path slice, 0.25 µm per four-path slice).  The full-grid figures are in
+`docs/check-report.md`; what is still open is on `spec/unmet.yaml`.  Levers left, each with a
+measured hint above: a layout whose switching nets carry about half of today's 45–60 fF (the
+split-latch and column floorplans tried here carried more, because the cross-coupled latch and
+the crossing nets became long); a larger tail capacitor with a four-path floorplan that holds
+it within 400 µm²; a latch whose hand-over to regeneration is later at the hot corners but not
+slower at ss / 1.08 V / −55 °C.

@@ -170,6 +170,37 @@ What is left: a router that optimises globally (the spread over cluster orders s
 better routings exist) and a latch row that puts CLKB's devices (clock inverter, output resets,
 equaliser) next to each other.
 
+## Floorplans tried for the sign-off redesign (issue 11), measured and not kept
+
+The issue asked for 135 fJ and 320 um^2 after extraction.  Three floorplans and several changes
+to the present one were built with the same placer, router and sign-off (every layout below:
+kit DRC 0, LVS match), extracted with Magic and simulated (two-path; energy at ff/1.32 V/125 C,
+1 mV; struck winning output at ss/1.08 V/-55 C, limit 0.81 V; capacitance of each net from the
+extraction, both sides of every pair equal).  Sizes and the resulting noise are in
+docs/hand-analysis.md section 9.
+
+| floorplan | area (um^2) | DIM / OUTP / XP / CLKB / INP (fF) | energy (fJ) | struck (V) |
+|---|---|---|---|---|
+| present (paths above and below a compact latch) | 390 | 9.5 / 5.7 / 5.0 / 11.1 / 7.6 | 154.5 | 1.07 |
+| present, latch PMOS stacks whole per row (X inside the PCell but for the equaliser), tail reset beside the pair | 400 | 7.4 / 5.3 / 4.3 / 10.4 / 7.6 | 146.3 | 0.72 |
+| as above, clock inverter NMOS beside the tail resets, latch NMOS row without it | 330 | - | 149.5 | 1.00 |
+| slices side by side through the block's centre at the separation, latch halves above and below | 331 | 12.4 / 12.0 / 10.2 / 11.0 / 7.0 | 197.1 | 0.00 |
+| latch as a column between the slices, a free channel through it for the crossing nets | 387 | 14.2 / 13.4 / 6.8 / 15.8 / 14.1 | 213.8 | -0.02 |
+
+(The last two rows used the larger sizes of the exploration, 10 um input pair and 12 um x 2 um
+tail capacitor; the area figures are those layouts'.)  Splitting the latch into two halves
+about the centre, so that the slices can sit side by side, makes the cross-coupled nets and X
+cross the whole block; a latch column between the slices makes the inputs, the clock and the
+output pins cross it instead (the output pin trunk ran 10 um beside INP: 3.8 fF between them).
+The compact latch between the two slices, as today, gave the least switching-net wiring of the
+floorplans built.  Inside it, whole latch stacks and the tail reset beside the pair cut the
+drains and CLKB by 2 fF and 0.7 fF, and the clock NMOS beside the tail resets made the latch row
+(the widest) 3 um narrower: 330 um^2 for the two-path and unhardened variants.  None of these
+was kept: with the sizes that keep the strike row (a large tail capacitor and tail current),
+the four-path variant measured 398-446 um^2 and up to 182 fJ, and the equaliser, which these
+layouts need for the noise (docs/hand-analysis.md section 9), brings X's wiring back.  The
+signed-off layouts are the present ones; the sizes changed only in M5 (section 9).
+
 ## Planted faults (tests/test_layout.py)
 - `fault='caps_inside'` (two-path): a tail capacitor of path 1 drawn beside that of path 0 -> the
   separation rule fails, and a tap ring holds two paths.
