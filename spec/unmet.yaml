@@ -8,16 +8,16 @@
 unmet:
   - row: energy
     netlist: post-layout
-    measured: "154.5 fJ two-path, 162.3 fJ unhardened, 166.1 fJ four-path at ff/1.32 V/125 C (limit 150 fJ)"
+    measured: "ff/1.32 V/125 C: 151.5 fJ two-path, 158.5 fJ unhardened (also 150.9 at fs and 150.1 at tt, 1.32 V/125 C), 169.1 fJ four-path (over 150 fJ at 10 of 45 points, every one at 1.32 V); with M5 = 1 um / 0.3 um on the present layouts (limit 150 fJ; issue 11's 135 fJ target is passed at 10, 14 and 16 of 45 points)"
     since: "3e9c13c"
     owner: "issue 11 (sign-off redesign)"
   - row: noise
     netlist: post-layout
-    measured: "95 % upper bound over 0.6 mV at every 125 C point of every variant (0.603-1.01 mV); two-path worst at ff/1.2 V/125 C: fitted 0.826 mV [0.712, 0.976] (320 decisions), impulse-sensitivity estimate 0.784 mV; met at tt/1.2 V/27 C (0.558) and ff/1.32 V/-55 C (0.436); in CI (tt/1.32 V/125 C) 0.643 mV [0.559, 0.748], estimate 0.659 mV (limit 0.6 mV)"
+    measured: "95 % upper bound over 0.6 mV at 5 of 12 points (two-path), 5 (unhardened), 3 (four-path), all at 125 C; two-path worst ff/1.2 V/125 C: 0.580 mV [0.503, 0.674] (320 decisions; in CI), then sf/1.2 V 0.649, ff/1.32 V and sf/1.32 V 0.629, tt/1.2 V 0.618; unhardened worst ff/1.2 V/125 C 0.659 [0.572, 0.768], four-path ff/1.08 V/125 C 0.546 [0.473, 0.636]; met at tt/1.32 V/125 C (two-path 0.508 [0.442, 0.588], estimate 0.540) (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
     owner: "issue 11 (sign-off redesign)"
   - row: noise
     netlist: schematic
-    measured: "95 % upper bound over 0.6 mV at every 125 C point (0.66-1.30 mV) and at typical for every variant (0.62-0.67 mV); worst unhardened ff/1.2 V/125 C: fitted 1.099 mV [0.931, 1.303], impulse-sensitivity estimate 0.969 mV; two-path at tt/1.32 V/125 C 0.763 mV [0.663, 0.888], estimate 0.831 mV (limit 0.6 mV)"
+    measured: "95 % upper bound over 0.6 mV at 11 of 12 points (unhardened, two-path) and 10 (four-path), bounds 0.609-0.978 mV; worst unhardened ff/1.32 V/125 C: 0.839 mV [0.726, 0.978]; two-path worst ff/1.32 V/125 C 0.738 [0.641, 0.862], at tt/1.32 V/125 C (in CI) 0.636 [0.552, 0.741], impulse-sensitivity estimate 0.677 mV, and at typical 0.530 [0.462, 0.616] (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
     owner: "issue 11 (sign-off redesign)"

@@ -156,7 +156,14 @@ def test_noise_point_run_twice_gives_identical_decisions(build_dir):
     assert [l["bits"] for l in a["levels"]] == [l["bits"] for l in b["levels"]]
     assert [l["vd_mv"] for l in a["levels"]] == [l["vd_mv"] for l in b["levels"]]
     assert a["fit"]["sigma"] == b["fit"]["sigma"]
-    assert 0 < a["levels"][0]["n_one"] < a["levels"][-1]["n_one"] < 32
+    # not a degenerate point: each stage's upper level gives more ones than its lower level and
+    # the four levels together hold both decisions (the fit is defined).  A single level may hold
+    # no ones (16 decisions at -1 sigma_pred: P(none) ~ 0.45 when sigma is 0.6 sigma_pred).
+    lv = a["levels"]
+    for stage in (1, 2):
+        lo, hi = sorted((l for l in lv if l["stage"] == stage), key=lambda l: l["vd_mv"])
+        assert lo["n_one"] < hi["n_one"], lv
+    assert 0 < sum(l["n_one"] for l in lv) < sum(l["n_tot"] for l in lv)
 
 
 # ---- the design: decisions by count, interval about +-15 % --------------------------------

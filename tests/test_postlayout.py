@@ -3,8 +3,9 @@
 The layouts are built and extracted with Magic (kit magicrc); DRC, LVS and the separation rule
 on the same layouts are tests/test_layout.py.  The post-layout form of the characterisation campaign then runs on
 the extracted netlists: typical and the four extreme corners, 10-seed Monte Carlo, positive
-strikes, transient noise for the graded two-path variant at typical, ss/1.08 V/125 C and
-tt/1.32 V/125 C (with the cross-checks there).  A graded row on the one list of figures not
+strikes, transient noise for the graded two-path variant at typical, ss/1.08 V/125 C,
+tt/1.32 V/125 C (with the cross-checks there) and ff/1.2 V/125 C (its worst point on the full
+grid).  A graded row on the one list of figures not
 yet met (spec/unmet.yaml) must still fail; every other row must pass.
 """
 
@@ -98,3 +99,12 @@ def test_extracted_layout_has_no_systematic_offset(post):
     trips = [(v, t["label"], t["vos_mv"]) for v in VARIANTS for t in post["variants"][v]["trip"]]
     assert {v for v, _, _ in trips} == set(VARIANTS)
     assert all(abs(x) < 0.01 for _, _, x in trips), trips
+
+
+def test_post_layout_noise_measured_at_the_worst_point_of_the_full_grid(post):
+    """CI grades the extracted two-path's noise at typical, ss/1.08 V/125 C, tt/1.32 V/125 C and
+    where the full grid put it highest (ff/1.2 V/125 C, docs/check-report.md)."""
+    from kusplit.sim.corners import GRID, HOT, POST_NOISE_WORST, SHORT, TYPICAL, label
+    assert POST_NOISE_WORST in GRID and POST_NOISE_WORST[2] == max(p[2] for p in GRID)
+    got = {n["label"] for n in post["variants"]["two"]["noise"]}
+    assert got == {label(p) for p in (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, got

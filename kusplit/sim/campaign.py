@@ -5,7 +5,8 @@ transient noise at typical for every variant and, for the two-path variant, at t
 corners and the hot corner tt/1.32 V/125 C (with the cross-checks there: input pair alone and
 the impulse-sensitivity estimate); 10-seed Monte Carlo offset at typical; the planted faults.
 Post-layout CI form: the same on the extracted layouts, transient noise for the graded
-two-path variant at typical, ss/1.08 V/125 C and tt/1.32 V/125 C (cross-checks at the last).
+two-path variant at typical, ss/1.08 V/125 C, tt/1.32 V/125 C (cross-checks there) and
+ff/1.2 V/125 C, where the full grid puts the extracted two-path's noise highest.
 Full form: energy, strikes and the .noise screen over the 45-point grid; transient noise at
 typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with the largest
 .noise estimate per variant (cross-checks, and the previous TRNOISE bench for comparison, at
@@ -36,7 +37,7 @@ from ..circuit import netlist as nl
 from ..signoff import parasitics as P
 from . import benches as B
 from . import ngspice as ng
-from .corners import GRID, HOT, HOT_CORNERS, SHORT, TYPICAL, Pool, label, tag
+from .corners import GRID, HOT, HOT_CORNERS, POST_NOISE_WORST, SHORT, TYPICAL, Pool, label, tag
 from .noisepoint import NoisePoint
 
 NOISE_DECISIONS = 320       # decisions per noise point
@@ -47,7 +48,7 @@ FORMS = {
                   fmax_points=(TYPICAL,)),
     # post-layout CI form: the short corners; transient noise only for the graded two-path
     # variant; no negative strikes (compared, not graded: the schematic run reports them)
-    "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT)}, noise_all=(),
+    "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, noise_all=(),
                  xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
                  mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
                  fmax_points=(TYPICAL,)),

@@ -19,7 +19,11 @@ from .. import kit
 TYPICAL = ("tt", kit.VDD_NOM, kit.T_NOM)
 SHORT = (TYPICAL, ("ss", kit.VDD_MIN, kit.T_MAX), ("ff", kit.VDD_MAX, kit.T_MIN),
          ("ss", kit.VDD_MIN, kit.T_MIN), ("ff", kit.VDD_MAX, kit.T_MAX))
-HOT = ("tt", kit.VDD_MAX, kit.T_MAX)        # where the schematic's noise is worst
+HOT = ("tt", kit.VDD_MAX, kit.T_MAX)        # the typical hot point: the noise cross-checks run here
+# where the extracted two-path's noise is highest on the full grid (fitted sigma and 95 % upper
+# bound, docs/check-report.md): the post-layout CI form measures it, so that the noise row is
+# graded in CI where it is worst after extraction
+POST_NOISE_WORST = ("ff", kit.VDD_NOM, kit.T_MAX)
 HOT_CORNERS = tuple((c, kit.VDD_MAX, kit.T_MAX) for c in kit.CORNERS)   # every corner at 1.32 V/125 C
 GRID = tuple((c, v, t) for c in kit.CORNERS for v in (kit.VDD_MIN, kit.VDD_NOM, kit.VDD_MAX)
              for t in (kit.T_MIN, kit.T_NOM, kit.T_MAX))
