@@ -73,8 +73,10 @@ The figures not yet met are on one list, `spec/unmet.yaml`, which CI and `kuspli
 the tests of a row on it assert that the row still fails, every other row must pass.
 
 Layout: the block is point symmetric (docs/layout.md): DRC 0 on the kit's full deck
-(`--no_density`), LVS match, separation rule met, area 390.1 µm² for every variant, and the
-extracted layouts have no systematic offset (trip points 0 ± 0.002 mV).
+(`--no_density`), LVS match, separation rule met, area 390.1 µm² (unhardened, two-path) and
+396.4 µm² (four-path), and the extracted layouts have no systematic offset (trip points
+0 ± 0.002 mV).  The tail switch M5 is a current limiter (1 µm / 0.3 µm in all;
+docs/hand-analysis.md section 9).
 
 Noise is measured with every device's noise (input pair, drain resets, latch input PMOS,
 cross-coupled pairs, equaliser, output resets, tail, clock inverter), each sized by its own
@@ -83,22 +85,24 @@ cross-coupled pairs, equaliser, output resets, tail, clock inverter), each sized
 (docs/noise-bench.md; the datasheets list every point and each device's contribution).
 
 Post-layout (Magic extraction), full grid (45 corners for energy and strike, 40-seed Monte Carlo
-at three corners, transient noise at 12 points per variant): offset (rms 6.0 mV worst), strike
-(1.07 V at ss/1.08 V/−55 °C) and area (390.1 µm²) pass.  **Energy FAILS: 154.5 fJ (two),
-162.3 fJ (unhardened), 166.1 fJ (four) at ff/1.32 V/125 °C** against 150 fJ — the layout adds
-55–75 fJ of wiring to the schematic's 72–84 fJ (docs/layout.md).  **Noise FAILS at every
-125 °C point of every variant**: the two-path's worst is ff/1.2 V/125 °C, 0.826 mV [0.712, 0.976]
-(an impulse-sensitivity estimate run there separately: 0.784 mV); tt/1.32 V/125 °C (in CI) 0.643 mV
-[0.559, 0.748], estimate 0.659 mV.  It is met at tt/1.2 V/27 °C (0.477 mV, bound 0.558) and
-ff/1.32 V/−55 °C (0.374, bound 0.436).  The input pair alone gives 0.46 mV there (what the
-previous bench, which modelled only the input pair, measured: 0.44 mV); the latch input PMOS,
-the cross-coupled pair and the drain and output resets as they release add the rest
-(docs/hand-analysis.md section 8).
+at three corners, transient noise at 12 points per variant; `docs/check-report.md`): offset
+(40 seeds: rms 4.93 mV worst), strike (0.96 V at ss/1.08 V/−55 °C against 0.81 V) and area
+pass.  **Energy FAILS at ff/1.32 V/125 °C: 151.5 fJ (two), 158.5 fJ (unhardened), 169.1 fJ
+(four)** against 150 fJ (the four-path over 150 fJ at 10 of 45 points, all at 1.32 V) — the
+extracted energy is 1.88–2.05× the schematic's 80–83 fJ there, wiring capacitance
+(docs/layout.md).  **Noise FAILS at 5 (two,
+unhardened) and 3 (four) of the 12 points, all at 125 °C**: the two-path's worst is
+ff/1.2 V/125 °C, 0.580 mV [0.503, 0.674] (in CI); it is met at tt/1.32 V/125 °C (0.508 mV
+[0.442, 0.588], impulse-sensitivity estimate 0.540 mV), typical and ff/1.32 V/−55 °C.
+Compared, not graded (two-path, extracted): decision delay 642 ps at typical and 1.32 ns at
+ss/1.08 V/−55 °C; highest clock deciding 1 mV at typical 0.736 GHz (the paper: 1 GHz); clock
+input 32.9 fJ at typical.
 
-Schematic, full grid: energy 84 fJ worst, offset rms 5.7 mV worst, strike 1.08 V worst — PASS;
-**noise FAILS at every 125 °C point (bounds 0.66–1.30 mV; worst unhardened ff/1.2 V/125 °C,
-1.099 mV [0.931, 1.303], estimate 0.969 mV) and at typical (bounds 0.62–0.67 mV)**: the schematic
-has no wiring capacitance on the drains and outputs, so it is noisier than the layout.
+Schematic, full grid: energy 83 fJ worst, offset (40 seeds) rms 5.2 mV worst, strike 1.08 V
+worst — PASS; **noise FAILS at 10–11 of 12 points per variant (bounds 0.61–0.98 mV; worst
+unhardened ff/1.32 V/125 °C, 0.839 mV [0.726, 0.978])**: the schematic has no wiring
+capacitance on the drains and outputs, so it is noisier than the layout.
 
-The sign-off redesign (issue 11) takes the energy and noise gaps; `docs/check-report.md` and the
-datasheets carry the numbers; `make` therefore ends with CHECK FAIL.
+The sign-off redesign (issue 11) has not reached its targets (energy ≤ 135 fJ, every noise
+bound ≤ 0.6 mV, area ≤ 320 µm²): what was tried and measured is in docs/hand-analysis.md
+section 9 and docs/layout.md; `make` therefore ends with CHECK FAIL.

@@ -337,9 +337,27 @@ stated; figures as above):
 No candidate met the energy target of the issue (135 fJ) together with a noise estimate that
 keeps the 95 % upper bound under 0.6 mV at every hot corner (about 0.45 mV or less), the strike
 row, and the four-path's 400 µm².  The kept change is the one that improves the signed-off
-comparator on every row at once without touching the layout: M5 = 1 µm / 0.3 µm (0.5 µm per
-two-path slice, 0.25 µm per four-path slice).  The full-grid figures are in
-`docs/check-report.md`; what is still open is on `spec/unmet.yaml`.  Levers left, each with a
+two-path comparator on the energy and noise rows without a new floorplan: M5 = 1 µm / 0.3 µm
+(0.5 µm per two-path slice, 0.25 µm per four-path slice).  The full grid, re-run with it
+(`docs/check-report.md`), measured, after extraction and against the previous M5:
+
+| figure (extracted) | unhardened | two-path | four-path |
+|---|---|---|---|
+| energy, worst (ff / 1.32 V / 125 °C, fJ) | 162.3 → 158.5 | 154.5 → 151.5 | 166.1 → 169.1 |
+| points over 150 fJ, of 45 | → 3 | → 1 | → 10 |
+| noise, highest 95 % upper bound (mV) | 1.01 → 0.768 | 0.976 → 0.674 | → 0.636 |
+| noise points over 0.6 mV, of 12 | 10 → 5 | 10 → 5 | 10 → 3 |
+| struck output, ss / 1.08 V / −55 °C (V, ≥ 0.81) | – | 1.07 → 0.96 | – |
+| offset rms, 40 seeds, worst (mV) | → 4.93 | 6.0 → 4.93 | → 4.83 |
+| highest clock deciding 1 mV, tt (GHz) | → 0.709 | 0.83 → 0.736 | → 0.670 |
+| area (µm²) | 390.1 | 390.1 | 390.1 → 396.4 |
+
+The four-path got worse on energy: with its 0.25 µm tail switches the router took another route
+(docs/layout.md: DIM/DIP 11.05 → 12.05 fF, 0.4 µm taller).  The price of the current limiter is
+speed and strike margin: the pair integrates for longer, so the decision takes longer
+(two-path: 642 ps at tt / 1.2 V / 27 °C, 1.32 ns at ss / 1.08 V / −55 °C, inside the 2 ns
+half period) and the struck two-path output keeps 0.15 V of margin.  What is still open is on
+`spec/unmet.yaml`.  Levers left, each with a
 measured hint above: a layout whose switching nets carry about half of today's 45–60 fF (the
 split-latch and column floorplans tried here carried more, because the cross-coupled latch and
 the crossing nets became long); a larger tail capacitor with a four-path floorplan that holds

@@ -133,23 +133,35 @@ shapes continue each other or keep the space) and against its own image.
   on the left).  VS<k>/VT<k>, DIP, DIM, XP, XM, CLKB carry labels (the benches probe them; the
   separation rule follows Metal1..Metal4).
 
-## Measured (Magic extraction, kit DRC, kit LVS; energy bench at 1 mV, ff/1.32 V/-55 C)
+## Measured (Magic extraction, kit DRC, kit LVS; energy bench at 1 mV)
 
-| variant | W x H (um) = area (um^2) | trunks / ties | router | E ff/1.32 V/-55 C / tt (fJ) | trip point (mV) | C of DIM / XP / OUTP / INP, either side (fF) | path separations (um) | DRC | LVS |
+Sizes of `kusplit/circuit/sizing.py` with M5 = 1 um / 0.3 um in all (docs/hand-analysis.md
+section 9); full post-layout grid in docs/check-report.md.
+
+| variant | W x H (um) = area (um^2) | trunks / ties | router | E ff/1.32 V/125 C / ff/1.32 V/-55 C / tt (fJ) | trip point (mV) | C of DIM / XP / OUTP / INP / CLKB, either side (fF) | path separations (um) | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|
-| unhardened | 15.76 x 24.75 = **390.1** | 49 / 40 | 30.1 s | 145.8 / 119.6 | -0.002 | 10.25 / 5.62 / 6.04 / 8.05 | - | 0 | match |
-| two | 15.76 x 24.75 = **390.1** | 49 / 36 | 29.8 s | 139.6 / 114.3 | -0.002 .. +0.002 | 9.52 / 5.02 / 5.71 / 7.59 | 0-1 12.98 | 0 | match |
-| four | 15.76 x 24.75 = **390.1** | 71 / 54 | 47.0 s | 150.4 / 123.2 | +0.002 | 11.05 / 5.30 / 5.96 / 12.13 | 0-1 2.02, 0-2 12.98, 0-3 13.90, 1-2 13.90, 1-3 12.98, 2-3 2.02 | 0 | match |
+| unhardened | 15.76 x 24.75 = **390.1** | 49 / 40 | 14.6 s | 158.5 / 143.2 / 117.4 | +0.002 | 9.99 / 5.62 / 6.04 / 8.64 / 12.87 | - | 0 | match |
+| two | 15.76 x 24.75 = **390.1** | 49 / 36 | 14.1 s | 151.5 / 138.0 / 112.9 | -0.002 .. +0.002 | 9.51 / 5.00 / 5.71 / 7.47 / 11.09 | 0-1 12.98 | 0 | match |
+| four | 15.76 x 25.15 = **396.4** | 73 / 56 | 10.7 s | 169.1 / 154.7 / 126.9 | -0.002 .. +0.002 | 12.05 / 5.23 / 6.45 / 9.84 / 13.60 | 0-1 2.02, 0-2 12.98, 0-3 13.99, 1-2 13.99, 1-3 12.98, 2-3 2.02 | 0 | match |
+
+With the longer tail switches (0.25 um / 0.3 um per four-path slice) the four-path router took
+another route: two more trunks, 0.4 um taller (390.1 -> 396.4 um^2), DIM/DIP 11.05 -> 12.05 fF
+and INP/INN 12.13 -> 9.84 fF, and its energy at ff/1.32 V/125 C rose from 166.1 to 169.1 fJ
+while the two-path fell from 154.5 to 151.5 and the unhardened from 162.3 to 158.5 fJ (same
+layouts but for M5).  Before M5 changed (2 um / 0.13 um): 390.1 um^2 for every variant, energy at
+ff/1.32 V/-55 C 145.8 / 139.6 / 150.4 fJ.
 
 The latch NMOS row sets the width of all three variants, the rows of paths and latch PMOS their
-height, so the three bounding boxes are equal (the smaller latch resets made the row 0.1 um
-wider: 387.6 -> 390.1 um^2).  Router: two cluster orders, each with its rip-up-and-reroute pass.
+height, so the bounding boxes of the unhardened and two-path variants are equal (the smaller
+latch resets made the row 0.1 um wider: 387.6 -> 390.1 um^2); the four-path's bounding box is
+0.2 um longer at each end (-0.23 .. 24.92 um against -0.03 .. 24.72 um).  Router: two cluster orders, each with its rip-up-and-reroute pass.
 Before the point-symmetric layout (the same benches): area 276 / 388 / 391 um^2, energy at ff/1.32 V/-55 C 171 / 165 / 174 fJ with trip
 points of +0.9 / -0.8 / +1.3 mV (so the 1 mV input sat between 0.1 and 1.9 mV beyond the trip
 point; the energy rises by 15-20 fJ towards the trip point), struck two-path output 0.22 V at
 ss/1.08 V/-55 C.
 
-**Open: energy.**  After the router's rip-up-and-reroute pass and the smaller latch resets
+**Open: energy** (the figures of this paragraph are before the M5 change; the present ones are in
+the table above and on spec/unmet.yaml).  After the router's rip-up-and-reroute pass and the smaller latch resets
 (MLR 0.5 -> 0.3 um, MLEQ 0.5 -> 0.4 um; docs/hand-analysis.md section 7) the graded energy (1 mV
 input, 1 mV beyond the trip point) at ff/1.32 V/-55 C is 145.8 fJ (unhardened, was 151.0),
 139.6 fJ (two-path, was 146.0) and 150.4 fJ (four-path, was 167.2).  But the energy is highest at
