@@ -39,8 +39,9 @@ SIZING = {
                  "cost more than that on the four-path layout: kept at 1 um.)"),
     "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 1.0, 0.3, True,
                "A current limiter, not a switch: the pair integrates with the tail current it "
-               "passes (I_t 35-120 uA over the corners, docs/hand-analysis.md section 9), in weaker "
-               "inversion (gm/Id about 14 instead of 6-8 with the 2 um / 0.13 um switch, whose tail "
+               "passes (I_t 70-213 uA over the corners of the hand analysis, docs/hand-analysis.md "
+               "sections 1 and 9), in moderate inversion (gm/Id 11-14 at I_t/2 per side instead of "
+               "6-8 with the 2 um / 0.13 um switch, whose tail "
                "followed the capacitor at Vs = 0.1-0.2 V), for longer before the latch takes over.  "
                "Extracted two-path layout at ff/1.2 V/125 C: impulse-sensitivity noise estimate "
                "0.78 -> 0.60 mV, energy at ff/1.32 V/125 C 154.5 -> 151.5 fJ, struck output at "
