@@ -14,6 +14,7 @@ strike.  `merged` ties the tail nodes of a slice split together (planted fault).
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -74,10 +75,10 @@ def devices(variant: str = "unhardened", split: str = "slice", sizing: dict = SI
             wn = None if split == "shared" else k
             out += [dev(f"MN1_{k}" if wn is not None else "MN1", "MIN", "DIM", "INP", vs, "VSS", wn),
                     dev(f"MN2_{k}" if wn is not None else "MN2", "MIN", "DIP", "INN", vs, "VSS", wn)]
-        out += [dev(f"MN5_{k}", "M5", vs, "CLK", vt, "VSS", k),
-                dev(f"MN5R_{k}", "M5R", vt, "CLKB", "VSS", "VSS", k),
-                # NMOS inversion capacitor: n+ source/drain (channel) on the tail, gate on VDD.
-                dev(f"MCT_{k}", "CT", vt, "VDD", vt, "VSS", k)]
+        out.append(dev(f"MN5_{k}", "M5", vs, "CLK", vt, "VSS", k))
+        out += tail_resets(dev, k, vt)
+        # NMOS inversion capacitor: n+ source/drain (channel) on the tail, gate on VDD.
+        out.append(dev(f"MCT_{k}", "CT", vt, "VDD", vt, "VSS", k))
     out += [
         dev("MP3", "MRST", "DIM", "CLK", "VDD", "VDD"),
         dev("MP4", "MRST", "DIP", "CLK", "VDD", "VDD"),
@@ -88,13 +89,29 @@ def devices(variant: str = "unhardened", split: str = "slice", sizing: dict = SI
         dev("MP9", "MLP", "OUTM", "OUTP", "XM", "VDD"),
         dev("MN10", "MLN", "OUTP", "OUTM", "VSS", "VSS"),
         dev("MN11", "MLN", "OUTM", "OUTP", "VSS", "VSS"),
-        dev("MN14", "MLEQ", "XP", "CLKB", "XM", "VSS"),
-        dev("MN12", "MLR", "OUTP", "CLKB", "VSS", "VSS"),
-        dev("MN13", "MLR", "OUTM", "CLKB", "VSS", "VSS"),
-        dev("MNCK", "MCKN", "CLKB", "CLK", "VSS", "VSS"),
-        dev("MPCK", "MCKP", "CLKB", "CLK", "VDD", "VDD"),
+        # equaliser in two parallel halves, one gated by each drain (on while either is high)
+        half(dev("MN14", "MLEQ", "XP", "DIM", "XM", "VSS")),
+        half(dev("MN14B", "MLEQ", "XM", "DIP", "XP", "VSS")),
+        # each output held low by the drain of its own side: released as its pull-up turns on
+        dev("MN12", "MLR", "OUTP", "DIM", "VSS", "VSS"),
+        dev("MN13", "MLR", "OUTM", "DIP", "VSS", "VSS"),
     ]
     return out
+
+
+def half(d: Device) -> Device:
+    """The device at half its width: one of two halves of a row gated by the two drains."""
+    return dataclasses.replace(d, w_um=round(d.w_um / 2, 4), ng=max(1, d.ng // 2))
+
+
+def tail_resets(dev, k: int, vt: str) -> list:
+    """The tail-capacitor reset of path k in two parallel halves, one gated by each
+    preamplifier drain (both high all through the reset, falling in the evaluation).  One half
+    per drain keeps the block balanced and makes the coupling of a struck tail node through the
+    resets' gate capacitance common mode: a reset gated by one drain alone carries a struck
+    tail's rise onto that drain only (a differential error of tens of mV, measured)."""
+    return [half(dev(f"MN5R_{k}", "M5R", vt, "DIM", "VSS", "VSS", k)),
+            half(dev(f"MN5R_{k}B", "M5R", vt, "DIP", "VSS", "VSS", k))]
 
 
 def subckt_name(variant: str, split: str = "slice") -> str:

@@ -30,7 +30,7 @@ HIER = "xa.x1."
 GROUPS = (("MIN", "input pair"), ("MRST", "drain resets"), ("MLIN", "latch input PMOS"),
           ("MLP", "latch cross-coupled PMOS"), ("MLN", "latch cross-coupled NMOS"),
           ("MLEQ", "latch equaliser"), ("MLR", "latch output resets"), ("M5", "tail switches"),
-          ("M5R", "tail resets"), ("MCKN", "clock inverter"), ("MCKP", "clock inverter"))
+          ("M5R", "tail resets"))
 GROUP_OF = dict(GROUPS)
 PREAMP = ("MIN",)                  # the present (input-pair only) bench's model
 
