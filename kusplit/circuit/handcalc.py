@@ -21,6 +21,7 @@ Q_E = 1.602176634e-19
 Q_STRIKE = 71e-15          # C, brief
 C_WIRE = 9.5e-15           # F per preamplifier drain: the extracted two-path layout's drain wiring
 C_LOAD = 3e-15             # F per output, bench load
+C_GATE_PER_UM = 12e-15 * 0.13   # F per um of width: gate of a minimum-length NMOS in inversion
 GAMMA = 0.8                # channel noise factor between weak (n/2) and strong (2n/3) inversion
 CORNERS = (("tt", 1.2, 27.0), ("ss", 1.08, 125.0), ("ff", 1.32, -55.0), ("ss", 1.08, -55.0))
 DOC = Path(__file__).resolve().parents[2] / "docs" / "hand-analysis.md"
@@ -50,7 +51,10 @@ def analyse(p: dict, vdd: float, temp: float) -> dict:
     kt = K_B * (temp + 273.15)
     vt = kt / Q_E
     s = SIZING
-    cp = p["in_cdd"] + p["rst_cdd"] + p["lin_cgg"] + C_WIRE        # per drain
+    # per drain: the drain-gated reset devices' gates hang on it too (each drain gates one
+    # output reset, one equaliser half and one half of every tail reset)
+    c_rgate = C_GATE_PER_UM * (s["MLR"].w_um + s["MLEQ"].w_um / 2 + s["M5R"].w_um / 2)
+    cp = p["in_cdd"] + p["rst_cdd"] + p["lin_cgg"] + c_rgate + C_WIRE
     ct = p["ct_c"]
     vsf = p["vs_f"]
     gm_id0 = p["in_gm"] / p["in_id"]                                # at the start (Vs = 0)
@@ -67,13 +71,12 @@ def analyse(p: dict, vdd: float, temp: float) -> dict:
     dv_dec = p["lin_vt"]                                             # latch input PMOS turns on
     gain = gm_id * dv_dec                                           # A = gm*T/Cp = (gm/I)*dV
     gain_paper = 0.7 / (1.3 * vt)                                   # the paper's (2) at 700 mV
-    # energy: drains recharged, one output and its latch node charged, CLKB buffer
+    # energy: drains recharged (with the reset gates on them), one output and its latch node
+    # charged; no clock buffer (the resets are gated by the drains)
     c_out = C_LOAD + 2e-15
-    c_clkb = 2.5e-15 + 12e-15 * 0.13 * (s["M5R"].w_um + 2 * s["MLR"].w_um)
     e_pre = vdd * 2 * cp * dv_cm
     e_latch = vdd * vdd * (c_out + 1.5e-15)
-    e_clk = vdd * vdd * c_clkb
-    energy = e_pre + e_latch + e_clk
+    energy = e_pre + e_latch
     # noise: integrating preamplifier + reset kT/C referred through the gain
     vn_int2 = 4 * kt * GAMMA / (gm_id * cp * dv_dec)
     vn_rst2 = 2 * kt / cp / gain ** 2
@@ -101,7 +104,7 @@ def analyse(p: dict, vdd: float, temp: float) -> dict:
     t_int = 2 * cp * dv_dec / i_tail                                # to the latch turn-on
     return dict(cp=cp, ct=ct, vsf=vsf, gm_id0=gm_id0, gm_id=gm_id, i_tail=i_tail, t_int=t_int, dv_tail=dv_tail, dv_cm=dv_cm,
                 dv_dec=dv_dec, gain=gain, gain_paper=gain_paper, e_pre=e_pre, e_latch=e_latch,
-                e_clk=e_clk, energy=energy, noise=noise, vn_int=math.sqrt(vn_int2),
+                c_rgate=c_rgate, energy=energy, noise=noise, vn_int=math.sqrt(vn_int2),
                 off_in=off_in, off_beta=off_beta, off_latch=off_latch, offset=offset,
                 steps=steps, left=left, lin_vt=p["lin_vt"])
 
@@ -118,6 +121,7 @@ def table(workroot: Path) -> str:
     def add(name, vals):
         lines.append(f"| {name} | " + " | ".join(vals) + " |")
     add("Cp per drain (fF)", f("{:.2f}", "cp", 1e15))
+    add("of which the drain-gated reset gates (fF)", f("{:.2f}", "c_rgate", 1e15))
     add("C_tail, whole (fF)", f("{:.0f}", "ct", 1e15))
     add("input pair cut-off V_s,f (V)", f("{:.3f}", "vsf"))
     add("tail current I_t, all paths (uA)", f("{:.1f}", "i_tail", 1e6))
@@ -127,8 +131,8 @@ def table(workroot: Path) -> str:
     add("drain drop, rail-limited (V)", f("{:.2f}", "dv_cm"))
     add("latch PMOS turn-on |Vgs| at 0.5 uA (V)", f("{:.3f}", "lin_vt"))
     add("preamp gain at latch turn-on (V/V)", f("{:.1f}", "gain"))
-    add("energy: drains / latch / CLKB (fJ)",
-        [f"{a['e_pre']*1e15:.1f} / {a['e_latch']*1e15:.1f} / {a['e_clk']*1e15:.1f}" for _, a in rows])
+    add("energy: drains / latch (fJ)",
+        [f"{a['e_pre']*1e15:.1f} / {a['e_latch']*1e15:.1f}" for _, a in rows])
     add("**energy per comparison (fJ)**", f("{:.0f}", "energy", 1e15))
     add("**input-referred noise (mV rms)**", f("{:.2f}", "noise", 1e3))
     add("offset: pair Vt / pair beta / latch (mV)",
