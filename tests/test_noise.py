@@ -194,3 +194,39 @@ def test_two_stage_design_gives_about_15_percent_at_320_decisions():
         cover += f["ci_lo"] <= 1.0 <= f["ci_hi"]
     assert np.median(hw) < 0.18, hw
     assert cover >= 9
+
+
+@pytest.mark.parametrize("ndev", (1, G.MAX_COLUMNS, G.MAX_COLUMNS + 1, 33, 40))
+def test_every_generated_column_reaches_the_circuit(ndev, build_dir):
+    """The generator splits its sources over files of at most MAX_COLUMNS columns (ngspice
+    45's file source read 33 columns as garbage, with a warning only); every source's
+    waveform arrives at its own node, none is swapped with another, dropped or read as zero."""
+    w = G.Window(-0.3e-9, 0.3e-9)
+    a = G.samples(np.ones((ndev, len(w.grid))), 2, G.rng_for("cols", ndev))
+    a *= (1 + np.arange(ndev))[:, None, None]           # each source its own scale
+    work = build_dir / "noise" / f"cols{ndev}"
+    work.mkdir(parents=True, exist_ok=True)
+    inc = G.write(work, [("0", f"n{k}") for k in range(ndev)], w, a)
+    assert len(G.files(ndev)) == -(-ndev // G.MAX_COLUMNS)
+    ng.run("noise_cols.cir", work, B.netlist("two"), ng.OpPoint(params={"ncyc": 2}),
+           files={"noise_src.inc": inc})
+    data = np.loadtxt(work / "noise_cols.txt", skiprows=1)
+    t = data[:, 0]
+    for k in range(ndev):
+        tg = np.concatenate([G.EDGE0 + G.TCLK * (1 + c) + w.grid for c in range(2)])
+        ag = np.concatenate([a[k, c] for c in range(2)])
+        applied = np.interp(tg, t, data[:, 1 + k])
+        assert np.abs(applied - ag).max() < 1e-3 * (1 + k), k
+
+
+def test_an_unreadable_noise_file_fails_the_run(build_dir):
+    """A file source that cannot read its file only warns in ngspice: the runner fails it."""
+    w = G.Window(-0.3e-9, 0.3e-9)
+    a = G.samples(np.ones((1, len(w.grid))), 2, G.rng_for("cols", "bad"))
+    work = build_dir / "noise" / "cols_bad"
+    work.mkdir(parents=True, exist_ok=True)
+    inc = G.write(work, [("0", "n0")], w, a)
+    (work / "noise.txt").write_text("0 garbled\nnot a number\n")
+    with pytest.raises(ng.SimError):
+        ng.run("noise_cols.cir", work, B.netlist("two"), ng.OpPoint(params={"ncyc": 2}),
+               files={"noise_src.inc": inc})

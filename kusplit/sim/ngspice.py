@@ -125,7 +125,9 @@ def run(deck: str, workdir: Path, netlist: str, op: OpPoint,
     # a deck that stops and resumes its transient (`stop when`) prints "simulation
     # interrupted" once per requested pause; any other interruption is a failure
     interrupted = low.count("simulation interrupted") > low.count("pause requested")
-    if proc.returncode != 0 or interrupted:
+    # an XSPICE file source that cannot read its file only warns, and runs on with garbage
+    unread = "error occured during reading" in low or "error occurred during reading" in low
+    if proc.returncode != 0 or interrupted or unread:
         tail = (out + err).strip().splitlines()[-5:]
         raise SimError(f"ngspice failed on {deck} at {op.tag} (see {workdir}/ngspice.log): "
                        + " | ".join(tail))

@@ -79,9 +79,22 @@ def samples(envelopes: np.ndarray, ncyc: int, rng: np.random.Generator,
     return a
 
 
+MAX_COLUMNS = 16             # noise sources per file: ngspice 45's filesource reads a line of
+                             # 33 columns (32 sources, 528 characters) as garbage, with only a
+                             # warning (measured on the four-path variant); 30 columns still read
+
+
+def files(ndev: int) -> list[tuple[str, range]]:
+    """(file name, device indices) of each file source: noise.txt for the first MAX_COLUMNS
+    devices, noise1.txt, noise2.txt, ... for the next ones."""
+    return [(("noise.txt" if i == 0 else f"noise{i}.txt"), range(k, min(k + MAX_COLUMNS, ndev)))
+            for i, k in enumerate(range(0, ndev, MAX_COLUMNS))]
+
+
 def write(workdir: Path, ports: list[tuple[str, str]], window: Window, a: np.ndarray,
           first_cycle: int = 1) -> str:
-    """noise.txt (time, one column per source) and the include text for noise_tran.cir.
+    """noise.txt (time, one column per source; noise1.txt ... beyond MAX_COLUMNS sources) and
+    the include text for noise_tran.cir.
 
     ports: (node_from, node_to) per device; the current flows from the first node through the
     source into the second.  Cycles first_cycle .. first_cycle+ncyc-1 carry the noise."""
@@ -89,18 +102,19 @@ def write(workdir: Path, ports: list[tuple[str, str]], window: Window, a: np.nda
     if len(ports) != ndev:
         raise NoiseGenError(f"{len(ports)} ports for {ndev} noise waveforms")
     g = window.grid
-    t = [np.zeros(1)] + [EDGE0 + TCLK * (first_cycle + c) + g for c in range(ncyc)]
-    cols = [np.concatenate(t)] + [np.concatenate([[0.0]] + [a[k, c] for c in range(ncyc)])
-                                  for k in range(ndev)]
-    np.savetxt(Path(workdir) / "noise.txt", np.column_stack(cols), fmt="%.9e")
-    zeros = " ".join("0" for _ in ports)
-    ones = " ".join("1" for _ in ports)
+    t = np.concatenate([np.zeros(1)] + [EDGE0 + TCLK * (first_cycle + c) + g for c in range(ncyc)])
     lines = [f"* {ndev} drain-source noise currents, cycles {first_cycle}..{first_cycle + ncyc - 1}, "
-             f"grid {window.nt * 1e12:.4f} ps, written by kusplit",
-             f"ANOISE %id([{' '.join(f'{p} {q}' for p, q in ports)}]) noisesrc",
-             f".model noisesrc filesource (file=\"noise.txt\" amploffset=[{zeros}] amplscale=[{ones}] "
-             "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
-             "* breakpoints on every sample: each PULSE has its corners on four consecutive samples"]
+             f"grid {window.nt * 1e12:.4f} ps, written by kusplit"]
+    for i, (name, idx) in enumerate(files(ndev)):
+        cols = [t] + [np.concatenate([[0.0]] + [a[k, c] for c in range(ncyc)]) for k in idx]
+        np.savetxt(Path(workdir) / name, np.column_stack(cols), fmt="%.9e")
+        zeros = " ".join("0" for _ in idx)
+        ones = " ".join("1" for _ in idx)
+        suffix = "" if i == 0 else str(i)
+        lines += [f"ANOISE{suffix} %id([{' '.join(f'{ports[k][0]} {ports[k][1]}' for k in idx)}]) noisesrc{suffix}",
+                  f".model noisesrc{suffix} filesource (file=\"{name}\" amploffset=[{zeros}] amplscale=[{ones}] "
+                  "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+    lines.append("* breakpoints on every sample: each PULSE has its corners on four consecutive samples")
     t0 = EDGE0 + TCLK * first_cycle
     for j in range(0, len(g), 4):
         nt = window.nt
