@@ -4,6 +4,7 @@ of the differential nets, and the planted faults (each must be caught)."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -87,12 +88,39 @@ def _label_points(ly, top, name):
     return [s.dtext.position() for s in top.shapes(li).each() if s.is_text() and s.text_string == name]
 
 
+def _free_via_stack(ly, top, p):
+    """A point on the Metal3 shape under p where a Via3/Metal4/Via4 stack touches no Metal4 of
+    the layout (so that a Metal5 bridge from there joins that Metal3 shape and nothing else)."""
+    m3 = [s.dbbox() for s in top.shapes(ly.layer(*T.METAL3)).each() if s.dbbox().contains(p)][0]
+    m4 = db.Region(top.shapes(ly.layer(*T.METAL4)))
+    x = m3.left + 0.2
+    while x <= m3.right - 0.2:
+        pad = db.DBox(x - 0.15, p.y - 0.15, x + 0.15, p.y + 0.15)
+        if m4.interacting(db.Region(pad.enlarged(0.21, 0.21).to_itype(ly.dbu))).is_empty():
+            return db.DPoint(x, p.y)
+        x += 0.05
+    raise AssertionError(f"no free Metal4 spot on the Metal3 shape at {p}")
+
+
+def _metal5_bridge(ly, top, a, b):
+    """Join the Metal3 shapes under a and b through Via3/Metal4/Via4 stacks and a Metal5 L."""
+    a, b = _free_via_stack(ly, top, a), _free_via_stack(ly, top, b)
+    for p in (a, b):
+        top.shapes(ly.layer(*T.VIA3)).insert(db.DBox(p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095))
+        top.shapes(ly.layer(*T.METAL4)).insert(db.DBox(p.x - 0.15, p.y - 0.15, p.x + 0.15, p.y + 0.15))
+        top.shapes(ly.layer(*T.VIA4)).insert(db.DBox(p.x - 0.095, p.y - 0.095, p.x + 0.095, p.y + 0.095))
+    m5 = ly.layer(*T.METAL5)
+    top.shapes(m5).insert(db.DBox(min(a.x, b.x) - 0.15, a.y - 0.15, max(a.x, b.x) + 0.15, a.y + 0.15))
+    top.shapes(m5).insert(db.DBox(b.x - 0.15, min(a.y, b.y) - 0.15, b.x + 0.15, max(a.y, b.y) + 0.15))
+
+
 def test_fault_short_fails_lvs(gds, tmp_path):
+    """Planted fault: OUTP's pin trunk joined to OUTM's (a Metal5 bridge, which touches no other
+    net: the router uses Metal2..Metal4 only)."""
     ly = db.Layout()
     ly.read(str(gds["two"]))
     top = ly.top_cell()
-    a, b = _label_points(ly, top, "OUTP")[0], _label_points(ly, top, "OUTM")[0]
-    top.shapes(ly.layer(*T.METAL3)).insert(db.DBox(a.x - 0.1, min(a.y, b.y), a.x + 0.1, max(a.y, b.y)))
+    _metal5_bridge(ly, top, _label_points(ly, top, "OUTP")[0], _label_points(ly, top, "OUTM")[0])
     bad = tmp_path / "kusplit_two.gds"
     ly.write(str(bad))
     ok, problems = lvs.run(bad, "two", quiet=True)
@@ -120,10 +148,12 @@ def test_fault_open_fails_lvs(gds, tmp_path):
 
 
 def test_fault_missized_device_fails_lvs(tmp_path):
+    """MN5R_0 (the DIM half of path 0's tail reset) drawn 1.5x wide: LVS names that half, not its
+    DIP twin MN5R_0B on the same tail node."""
     g = build("two", tmp_path, fault="missize", report=False)
     ok, problems = lvs.run(g, "two", quiet=True)
     assert not ok
-    assert any("N5R_0" in p for p in problems), problems
+    assert any(re.search(r"\bN5R_0\b", p) for p in problems), problems
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

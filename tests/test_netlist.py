@@ -39,7 +39,7 @@ def test_totals_equal_across_variants():
     def total(variant):
         acc = {}
         for d in nl.devices(variant):
-            key = re.sub(r"_\d+$", "", d.name)
+            key = re.sub(r"_\d+(B?)$", r"\1", d.name)     # MN5R_0B -> MN5RB
             acc[key] = acc.get(key, 0) + d.w_um
         return acc
     assert total("two") == pytest.approx(total("unhardened"))

@@ -18,10 +18,14 @@ the bottom (every row centred on the vertical axis through O):
     two         [path0]   / [latchP/2] / [latchN] / images      (path 1 is the image of path 0)
     four        [path0 path1] / [latchP/2] / [latchN] / images  (paths 3 and 2 are the images)
 
-A path group is its tail cell (MCT, MN5, MN5R) below its input-pair cell, in one tap ring; the pair
-faces the latch.  latchP/2 holds one half of every latch PMOS, of the drain resets and of the clock
-inverter's PMOS; latchN, centred on O and point symmetric in itself, holds the latch NMOS, the
-output resets, the equaliser and the clock inverter's NMOS (the self-image devices in two halves).
+A path group is its tail below its input-pair cell, in one tap ring; the pair faces the latch.  The
+tail resets (gates DIM and DIP) have their gates on the pair's drain trunks: in the two- and
+four-path variants they and the tail switch take a row of their own between the capacitor and the
+pair, the DIM half at its left end and the DIP half at its right end; the unhardened lower half
+holds one half (DIM) at the end of its tail row, the upper half its image (DIP).  latchP/2 holds
+one half of every latch PMOS and of the drain resets; latchN, centred on O and point symmetric in
+itself, holds the latch NMOS, the output resets and the equaliser halves (gated by DIM on the
+left, their images gated by DIP on the right).
 """
 from __future__ import annotations
 
@@ -41,16 +45,18 @@ from ..circuit.sizing import SIZING
 DEFAULT_SEP = 2.0          # um; justified in docs/layout.md
 PINS = ("CLK", "INP", "INN", "OUTP", "OUTM", "VDD", "VSS")
 CANONICAL_PINS = ("CLK", "INP", "OUTP", "VDD", "VSS")      # INN, OUTM: the images of INP, OUTP
-PROBED = ("DIP", "DIM", "XP", "XM", "CLKB")
+PROBED = ("DIP", "DIM", "XP", "XM")
 FAULTS = ("caps_inside", "missize")
 PAIRS = (("INP", "INN"), ("DIM", "DIP"), ("XP", "XM"), ("OUTP", "OUTM"))
 # cluster orders the router tries (0: the largest clusters first; others reshuffled); the routing
 # with the least estimated weighted capacitance is kept (it tracks the extracted energy: about
-# 95-100 fJ + 1 fJ per unit of cost at ff/1.32 V/-55 C).  Each order is followed by the router's
-# rip-up-and-reroute pass.  Over 200 orders the greedy costs of the four-path layout spread from
-# 57 to 105 (energy 157-227 fJ); the plain order and order 7 were the best after the improvement
-# pass, and the plain order alone sometimes does not route the four-path block.
-ROUTE_SEEDS = (0, 7)
+# 115 fJ + 1 fJ per unit of cost at ff/1.32 V/125 C, two-path).  Each order is followed by the
+# router's rip-up-and-reroute pass.  Over the first 16 orders the extracted energy at
+# ff/1.32 V/125 C spread over 144-156 fJ (two-path; order 4 does not route it), 148-173 fJ
+# (unhardened; not order 13) and 156-170 fJ (four-path; not orders 0, 10, 11).  Order 2 had the
+# least cost in the two-path variant, order 1 the second least in the four-path and the fifth in
+# the unhardened one.
+ROUTE_SEEDS = (1, 2)
 # the image of path k under the block's point symmetry (rotation by 180 degrees)
 PATH_IMAGE = {1: {0: 0}, 2: {0: 1, 1: 0}, 4: {0: 3, 1: 2, 2: 1, 3: 0}}
 
@@ -64,23 +70,40 @@ def image_nets(n: int) -> dict:
     return img
 
 
+def _lower_devices(devs, n):
+    """The devices the lower half draws in its path groups.  The one path of the unhardened
+    variant is its own image: it is drawn as two halves, the upper one the image, so every path
+    device is halved -- but for the tail resets, which the netlist already has in two halves
+    (MN5R_0 on DIM, MN5R_0B on DIP, each other's images): the lower half draws MN5R_0 whole."""
+    if n != 1:
+        return devs
+    out = []
+    for x in devs:
+        if x.path != 0:
+            out.append(x)
+        elif SIZING[x.key].halves:
+            if x.g == "DIM":
+                out.append(x)
+        else:
+            out.append(half(x))
+    return out
+
+
 def _lower_paths(devs, n, fault):
     """The path groups of the lower half (bottom row)."""
     cap_finger = SIZING["CT"].finger_um           # the tail capacitor's finger width
     d = {x.name: x for x in devs}
-    if n == 1:     # the one path is its own image: drawn as two halves, the upper one the image
-        devs = [half(x) if x.path == 0 else x for x in devs]
+    devs = _lower_devices(devs, n)
     lower = {1: (0,), 2: (0,), 4: (0, 1)}[n]
     groups = []
     for k in lower:
         fcap = None
         if fault == "caps_inside" and n == 2 and k == 0:
             fcap = single(d["MCT_1"], finger_w=cap_finger)
-        # the tail switch towards the axis (the clock comes down the middle), the capacitor's
-        # reset at the outer end (CLKB comes down the sides from the ends of the latch rows)
-        switches = "mid" if n < 4 else ("left" if k % 2 else "right")
-        reset = "right" if (n == 4 and k % 2) else "left"
-        groups.append(path_group(devs, k, cap_finger, fcap, switches=switches, reset=reset))
+        # a path with both reset halves in the lower half (two- and four-path) gets a reset row:
+        # the halves at its two ends see the tail node's wiring alike (the unhardened path's one
+        # half in the lower half has its image, the other half, in the upper one)
+        groups.append(path_group(devs, k, cap_finger, fcap, reset_row=n > 1))
     return groups
 
 
@@ -225,7 +248,7 @@ def build(variant: str, outdir, sep: float = DEFAULT_SEP, fault: str | None = No
             "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
             "area_um2": round(bb.width() * bb.height(), 2), "centre_um": [c, Y],
             "tracks": len({tr.track for tr in r.trunks}), "trunks": len(r.trunks), "ties": len(r.ties),
-            "router_s": round(r.seconds, 4), "router_attempts": r.attempts,
+            "router_s": round(r.seconds, 4), "router_cost": r.cost, "router_attempts": r.attempts,
             "build_s": round(time.perf_counter() - t_start, 3),
             "groups": {**{g.name: [round(g.x, 3), round(g.y, 3), round(g.width, 3), round(g.height, 3)] for g in groups},
                        **{"img:" + g.name: [round(2 * c - g.x - g.width, 3), round(2 * Y - g.y - g.height, 3),

@@ -181,6 +181,8 @@ class Unit:
     bus_k: int | None = None    # over this strip of the net (index among its strips)
     pad_x: dict = field(default_factory=dict)   # side -> 'end': contact right of the Activ (top bar)
     pad_strip: dict = field(default_factory=dict)  # side -> strip index the contact sits over
+    join: dict = field(default_factory=dict)   # net -> another cell of the group: this unit's
+                                                # terminals of that net join that cell's cluster
     geo: dict = field(default=None, repr=False)
     cell: object = field(default=None, repr=False)
 
@@ -370,13 +372,18 @@ def min_offset(a: Unit, b: Unit) -> float:
 
 
 def single(dev, finger_w: float | None = None, double: bool = False, rot: bool = False,
-           drop2: bool = False) -> Unit:
+           drop2: bool = False, mirror: bool = False) -> Unit:
     """A whole netlist device as one unit: strips S,D,S,D..., gate on the top bar (contact
-    left); double: also on the bottom bar (contact right), so that the unit is point symmetric."""
+    left); double: also on the bottom bar (contact right), so that the unit is point symmetric;
+    mirror: the strips right to left and the top contact right of the Activ (the mirror image:
+    for one finger, the source strip next to the contact, as on the left)."""
     nf = dev.ng if finger_w is None else max(1, round(dev.w_um / finger_w))
     strips = [dev.s if i % 2 == 0 else dev.d for i in range(nf + 1)]
-    return Unit(dev.model, dev.w_um, dev.l_um, strips, [dev.g] * nf, dev.g, dev.g if double else None,
-                dev.name, (dev.name,), dev.path, rot=rot, drop2=drop2)
+    u = Unit(dev.model, dev.w_um, dev.l_um, strips[::-1] if mirror else strips, [dev.g] * nf, dev.g,
+             dev.g if double else None, dev.name, (dev.name,), dev.path, rot=rot, drop2=drop2)
+    if mirror:
+        u.pad_x = {"top": "end"}
+    return u
 
 
 def shared_source(a, b, double: bool = False, drop2: bool = False) -> Unit:

@@ -15,6 +15,7 @@ legal distance between two groups' outer ring edges, including the tail-path sep
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -32,6 +33,7 @@ class Cell:
     units: list
     name: str = ""
     sym: bool = False      # point symmetric about its centre (A and B of every pair exchanged)
+    spread: bool = False   # in a wider frame: the end units at the frame's ends (else all centred)
     # computed
     w: float = 0.0
     h: float = 0.0
@@ -73,6 +75,14 @@ class Cell:
         self.w, self.h = round(2 * hw, 4), round(2 * hh, 4)
         self.at = [(u, round(x - xc + hw, 4), round(hh - u.ah / 2, 4)) for u, x in zip(self.units, xs)]
         return self
+
+    def shift(self, i: int, frame_w: float) -> float:
+        """x offset of unit i in an inner frame frame_w wide: the row centred, or, for a spread
+        cell, the slack shared out so that the first and last units sit at the frame's ends."""
+        slack = frame_w - self.w
+        if not self.spread or len(self.at) < 2:
+            return T.snap(slack / 2)
+        return T.snap(slack * i / (len(self.at) - 1))
 
 
 @dataclass
@@ -117,9 +127,8 @@ class Group:
         """(unit, x, y) of every unit in the group frame (x, y: unit origin)."""
         out = []
         for c, box in self.inner:
-            slack = T.snap((box.width() - c.w) / 2)
-            for u, dx, dy in c.at:
-                out.append((u, box.left + slack + dx, box.bottom + dy))
+            for i, (u, dx, dy) in enumerate(c.at):
+                out.append((u, box.left + c.shift(i, box.width()) + dx, box.bottom + dy))
         return out
 
     def cells(self) -> list:
@@ -162,13 +171,13 @@ class Group:
         pairs (absolute coordinates)."""
         terms = []
         for c, box in self.inner:
-            slack = T.snap((box.width() - c.w) / 2)
             pb = []
-            for u, dx, dy in c.at:
-                ux, uy = self.x + box.left + slack + dx, self.y + box.bottom + dy
+            for i, (u, dx, dy) in enumerate(c.at):
+                ux, uy = self.x + box.left + c.shift(i, box.width()) + dx, self.y + box.bottom + dy
                 u.draw(cv.sub(ux, uy), ring_y0=self.y + box.bottom - uy, ring_y1=self.y + box.top - uy)
                 for t in u.terms:
-                    terms.append((f"{self.name}.{c.name}", Term(t.net, round(ux + t.x, 4), round(uy + t.y, 4))))
+                    cn = u.join.get(t.net, c.name)
+                    terms.append((f"{self.name}.{cn}", Term(t.net, round(ux + t.x, 4), round(uy + t.y, 4))))
                 if self.kind == "p":
                     pb.append(u.psd().moved(db.DVector(ux, uy)))
             if pb:
@@ -278,78 +287,106 @@ def _by_name(devs):
     return {d.name: d for d in devs}
 
 
-def pair_cell(d, a_name, b_name, supply, flip=False, src_bus=None, bus_right="right"):
+def pair_cell(d, a_name, b_name, supply, flip=False, src_bus=None, bus_right="right", src_join=None):
     """A matched pair sharing its source, interdigitated (devices.drain_order), with a dummy at
-    each end, the right one rotated: the cell is point symmetric (A and B exchanged)."""
+    each end, the right one rotated: the cell is point symmetric (A and B exchanged).  src_join:
+    the name of another cell of the group whose cluster of the source net the source bus
+    terminal joins."""
     a, b = d[a_name], d[b_name]
     fw = a.w_um / a.ng
     pair = abba(a, b, flip, drop2=True, src_bus=src_bus, gate_mid=True)
     if src_bus:      # the source bus terminal near the tail's switches (right, left, middle)
         ns = pair.strips.count(pair.strips[0])
         pair.bus_k = {"right": ns - 2, "left": 1}.get(bus_right, ns // 2 - 1)
+    if src_join:
+        pair.join = {a.s: src_join}
     return Cell([dummy(a.model, fw, a.l_um, supply, drop2=True), pair,
                  dummy(a.model, fw, a.l_um, supply, rot=True, drop2=True)], f"{a_name}/{b_name}", sym=True)
 
 
-def path_group(devs, k: int, cap_finger: float, fault_cap=None, switches="right", reset="left") -> Group:
-    """Tail path k: its tail cell (MCT, MN5, MN5R) below its input-pair cell, in one figure-8
-    ring; the pair faces the latch above.  switches: 'mid' puts the tail switch in the middle
-    with the capacitor in two halves around it, 'left'/'right' at that end; reset: the end of the
-    tail that takes the capacitor's reset MN5R (where its CLKB tie comes down).  fault_cap: an
-    extra unit drawn next to the capacitor (planted fault)."""
+def tail_resets(d, k: int, pair: str, mirror_last: bool = False) -> list:
+    """The tail resets of path k that the lower half draws, as units: MN5R_k (gate DIM) and
+    MN5R_kB (gate DIP), gate bars towards the pair above, their gate terminals joining the drain
+    clusters of the pair cell named `pair` (Unit.join: the router drops a Metal2 column from the
+    drain's trunk over the pair to the gate, instead of a trunk of the drain in the tail and a
+    Metal4 tie).  A path that is its own image (unhardened) is given only MN5R_k: its image,
+    MN5R_kB, is drawn by the upper half.  mirror_last: MN5R_kB mirrored (its gate contact on its
+    right)."""
+    names = [n for n in (f"MN5R_{k}", f"MN5R_{k}B") if n in d]
+    out = []
+    for i, n in enumerate(names):
+        u = single(d[n], mirror=mirror_last and i == len(names) - 1 and i > 0)
+        u.join = {d[n].g: pair}
+        out.append(u)
+    return out
+
+
+def path_group(devs, k: int, cap_finger: float, fault_cap=None, reset_row=False) -> Group:
+    """Tail path k in one figure-8 tap ring: its tail below its input-pair cell, the pair facing
+    the latch above.  The tail resets (gates DIM and DIP) reach the drain trunks over the pair
+    (tail_resets); the pair's common source VS<k> (its bus terminal over the middle) reaches down
+    to the switch's trunk in the row below, so that no VS<k> trunk runs over the pair beside the
+    drain trunks (two-path, extracted: VS0 had 1.09 fF to DIM against 0.63 fF to DIP with one,
+    0.63 fF to each without).
+    reset_row=True: the capacitor alone in the bottom cell, the resets and the switch in a row of
+    their own between it and the pair, the resets at the row's two ends: outside the pair's
+    terminals, so that their gate columns reach the drain trunks above, and alike to the tail
+    node's wiring (in the tail row, the DIP half beside the capacitor took 0.07 fF from VT0, the
+    DIM half 0.007 fF).  A strike moves one path's tail node and common source; what they couple
+    unequally onto DIM and DIP is a differential error, which the two halves are there to avoid.
+    reset_row=False: one tail cell, the resets at its left end, then the capacitor in two halves
+    with the tail switch between them (a capacitor of an odd finger count is one unit, the switch
+    right of it).
+    fault_cap: an extra unit drawn next to the capacitor (planted fault)."""
     d = _by_name(devs)
-    pair = pair_cell(d, f"MN1_{k}", f"MN2_{k}", "VSS", src_bus="bot", bus_right=switches)
+    pair = pair_cell(d, f"MN1_{k}", f"MN2_{k}", "VSS", src_bus="bot", bus_right="mid", src_join=f"tail{k}")
     ct = d[f"MCT_{k}"]
-    nf = max(1, round(ct.w_um / cap_finger))
     extra = [fault_cap] if fault_cap is not None else []
-    if switches == "mid" and nf % 2 == 0:
-        # the switch in the middle (the clock comes down the axis), the capacitor in two halves
-        # around it (one device: the layout versus schematic check adds them)
-        import dataclasses
-        h = dataclasses.replace(ct, w_um=round(ct.w_um / 2, 4), ng=max(1, ct.ng // 2))
-        tail = [single(h, finger_w=cap_finger)] + extra + [single(d[f"MN5_{k}"]), single(h, finger_w=cap_finger)]
+    resets = tail_resets(d, k, pair.name, mirror_last=reset_row)    # gate contacts at the row's ends
+    switch = single(d[f"MN5_{k}"])
+    if reset_row:
+        cap = [single(ct, finger_w=cap_finger)] + extra
+        for u in cap:              # gate bar away from the pair
+            u.rot = True
+        row = resets[:1] + [switch] + resets[1:]
+        return Group(f"path{k}", "n", [[Cell(cap, f"cap{k}")], [Cell(row, f"tail{k}", spread=True)], [pair]], k)
+    if max(1, round(ct.w_um / cap_finger)) % 2 == 0:
+        h = half(ct)     # one device in two units: the layout versus schematic check adds them
+        tail = [single(h, finger_w=cap_finger)] + extra + [switch, single(h, finger_w=cap_finger)]
     else:
-        tail = [single(ct, finger_w=cap_finger)] + extra + [single(d[f"MN5_{k}"])]
-        if switches == "left":
-            tail = tail[::-1]
-    r = single(d[f"MN5R_{k}"])
-    tail = [r] + tail if reset == "left" else tail + [r]
+        tail = [single(ct, finger_w=cap_finger)] + extra + [switch]
     for u in tail:              # gate bars away from the pair cell above
         u.rot = True
-    return Group(f"path{k}", "n", [[Cell(tail, f"tail{k}")], [pair]], k)
+    return Group(f"path{k}", "n", [[Cell(resets + tail, f"tail{k}")], [pair]], k)
 
 
 def half(dev):
     """The same device at half its width (half its fingers): a device whose image under the
     block's point symmetry is itself is drawn as two halves, one of them the image of the other;
     the layout-versus-schematic check adds parallel halves back into W."""
-    import dataclasses
     return dataclasses.replace(dev, w_um=round(dev.w_um / 2, 4), ng=max(1, dev.ng // 2))
 
 
 def latch_p_group(devs) -> Group:
     """The lower latch PMOS row (its image is the upper one): one half of each latch PMOS and of
-    the drain resets, MP6+MP8 (one PCell, XP shared), MP3/MP4 (VDD shared), MP7+MP9 (rotated), and
-    one half of the clock inverter's PMOS at the left end (the other half is its image)."""
+    the drain resets, MP3/MP4 (VDD shared), MP6+MP8 (one PCell, XP shared), MP7+MP9 (rotated)."""
     d = _by_name(devs)
     row = [shared_source(half(d["MP3"]), half(d["MP4"])), latch_half(half(d["MP6"]), half(d["MP8"])),
-           latch_half(half(d["MP7"]), half(d["MP9"]), rot=True), single(half(d["MPCK"]))]
-    return Group("latchP", "p", [[Cell(row, "MPCK/MP6/MP8/MP3/MP4/MP7/MP9")]])
+           latch_half(half(d["MP7"]), half(d["MP9"]), rot=True)]
+    return Group("latchP", "p", [[Cell(row, "MP3/MP4/MP6/MP8/MP7/MP9")]])
 
 
 def latch_n_group(devs) -> Group:
     """The latch NMOS in one row centred on the block's centre of symmetry, point symmetric in
-    itself: MN12 MNCK/2 MN14/2 dummy MN10/MN11 dummy' MN14/2' MNCK/2' MN13' (the primed units
-    rotated; the two halves of the clock inverter's NMOS and of the equaliser are images, next to
-    the latch pair so that XP/XM and CLKB stay short)."""
-    import dataclasses
+    itself: MN12 MN14 dummy MN10/MN11 dummy' MN14B' MN13' (the primed units rotated).  Every
+    device but the latch pair is gated by a drain: the output resets MN12 (DIM) and MN13 (DIP)
+    and the equaliser halves MN14 (DIM) and MN14B (DIP) are each other's images; the equaliser
+    sits next to the latch pair so that XP/XM stay short."""
     d = _by_name(devs)
-    ck, eq = half(d["MNCK"]), half(d["MN14"])
-    eq_img = dataclasses.replace(eq, d=eq.s, s=eq.d)
     a = d["MN10"]
     fw = a.w_um / a.ng
-    row = [single(d["MN12"], drop2=True), single(ck), single(eq), dummy(a.model, fw, a.l_um, "VSS", drop2=True),
+    row = [single(d["MN12"], drop2=True), single(d["MN14"]), dummy(a.model, fw, a.l_um, "VSS", drop2=True),
            abba(d["MN10"], d["MN11"], drop2=True),
-           dummy(a.model, fw, a.l_um, "VSS", rot=True, drop2=True), single(eq_img, rot=True),
-           single(ck, rot=True), single(d["MN13"], rot=True, drop2=True)]
-    return Group("latchN", "n", [[Cell(row, "MNCK/MN14/MN12/MN10/MN11/MN13", sym=True)]])
+           dummy(a.model, fw, a.l_um, "VSS", rot=True, drop2=True), single(d["MN14B"], rot=True),
+           single(d["MN13"], rot=True, drop2=True)]
+    return Group("latchN", "n", [[Cell(row, "MN12/MN14/MN10/MN11/MN14B/MN13", sym=True)]])

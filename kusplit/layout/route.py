@@ -50,24 +50,29 @@ TIE_REACH = 3.0        # a trunk may grow this far to meet a tie
 IMPROVE = 2            # rip-up-and-reroute passes after the greedy routing (Router.improve)
 
 # Energy weights: what a femtofarad between two nets costs, measured on an extracted two-path
-# layout (energy bench, ff/1.32 V/-55 C, 1 fF added to both sides of every pair alike so that the
-# trip point does not move), in units of VDD^2 x 1 fF.  Nets held by a source (supplies, inputs)
-# and the clock pin (charged by the clock source) cost nothing between themselves; couplings
-# between nets that swing against each other cost most.
-CLASS = {"VDD": "q", "VSS": "q", "INP": "q", "INN": "q", "CLK": "clk", "CLKB": "ckb",
+# layout of the drain-gated circuit (energy bench, ff/1.32 V/125 C, 1 mV; 1 fF added to both sides
+# of every pair alike so that the trip point does not move), in units of VDD^2 x 1 fF.  Classes:
+# q nets held by a source (supplies, inputs), clk the clock pin, d the preamplifier drains, x the
+# latch nodes, out the outputs, s the pair's common sources VS<k>, t the tail nodes VT<k>.  The
+# clock source charges CLK: its couplings to q and to itself cost the supply nothing (0.3 and 0.05
+# keep the clock source's load, reported beside the graded energy, in view).  Couplings between
+# nets that swing against each other cost most: a drain against an output or a latch node
+# 2.3-2.4, against the tail node 1.1 (the tail rises while the drains fall), a drain to ground
+# 0.8, the tail node to ground almost nothing (its capacitor dwarfs 1 fF).
+CLASS = {"VDD": "q", "VSS": "q", "INP": "q", "INN": "q", "CLK": "clk",
          "OUTP": "out", "OUTM": "out", "XP": "x", "XM": "x", "DIP": "d", "DIM": "d"}
 WEIGHTS = {("q", "q"): 0.05, ("clk", "q"): 0.3, ("clk", "clk"): 0.05,
-           ("ckb", "q"): 1.05, ("ckb", "clk"): 1.8, ("ckb", "out"): 2.65, ("ckb", "x"): 2.7,
-           ("ckb", "d"): 0.1, ("ckb", "t"): 1.0,
-           ("out", "q"): 0.8, ("clk", "out"): 1.2, ("out", "out"): 1.5, ("out", "x"): 0.4,
-           ("d", "out"): 2.2, ("out", "t"): 0.8,
-           ("q", "x"): 0.65, ("clk", "x"): 0.9, ("x", "x"): 0.02, ("d", "x"): 2.1, ("t", "x"): 0.65,
-           ("d", "q"): 0.62, ("clk", "d"): 1.2, ("d", "d"): 0.08, ("d", "t"): 0.22,
-           ("q", "t"): 0.1, ("clk", "t"): 0.1, ("t", "t"): 0.1}
+           ("out", "q"): 0.9, ("clk", "out"): 1.32, ("out", "out"): 2.28, ("out", "x"): 0.61,
+           ("d", "out"): 2.35, ("out", "t"): 0.79, ("out", "s"): 1.6,
+           ("q", "x"): 0.6, ("clk", "x"): 1.24, ("x", "x"): 0.01, ("d", "x"): 2.34, ("t", "x"): 0.42,
+           ("s", "x"): 1.53,
+           ("d", "q"): 0.81, ("clk", "d"): 1.51, ("d", "d"): 0.15, ("d", "t"): 1.07, ("d", "s"): 0.04,
+           ("q", "t"): 0.02, ("clk", "t"): 0.0, ("t", "t"): 0.0,
+           ("q", "s"): 0.27, ("clk", "s"): 1.15, ("s", "t"): 0.42, ("s", "s"): 0.0}
 
 
 def _cls(n):
-    return CLASS.get(n, "t")          # VS<k>, VT<k>
+    return CLASS.get(n, "s" if n.startswith("VS") else "t")          # VS<k>, VT<k>
 
 
 def weight(a, b):

@@ -27,6 +27,8 @@ METAL3_LBL = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_LBL = (50, 25)
+VIA4 = (66, 0)        # Via4 and Metal5: not used by the router (the tests' planted short)
+METAL5 = (67, 0)
 NWELL = (31, 0)
 
 DBU = 0.001
