@@ -1,4 +1,4 @@
-* Bench: single-event strike on one tail node at the start of evaluation.
+* Bench: single-event strike on one tail node at the start of evaluation (or td later).
 *
 * Two copies of the comparator see the same clock and the same +vd input:
 * XA is struck, XB is the unstruck reference.  The strike is ngspice's EXP
@@ -12,7 +12,9 @@
 *
 * Clock: 250 MHz, high (evaluation) for half the 4 ns period; rising edges
 * start at 0.95 ns + k*4 ns.  The strike hits the second evaluation (k = 1) at
-* the middle of the clock edge, t0 = 4.975 ns.  The evaluation half period
+* the middle of the clock edge, t0 = 4.975 ns, or td after it (td = 0: the
+* brief's case; the strike row also sweeps td, benches/strike_sweep.cir, and
+* this deck checks that one's figure).  The evaluation half period
 * ends when the falling edge starts, 6.95 ns: the outputs and the preamplifier
 * drains are read there.  Energy is read over the struck cycle (4.975 ns to
 * 8.975 ns: evaluation plus the reset that recharges what it used) and, for
@@ -22,10 +24,10 @@
 * node voltage is not physical, the outputs are the pass/fail figure.
 * bench defaults; corner.inc (written by Python) comes after and overrides them
 .param vcm=0.7 vd=1m tclk=4n tr=50p cload=3f
-.param qset=71f tauf=100p pol=1
+.param qset=71f tauf=100p pol=1 td=0
 .include corner.inc
 .include dut.inc
-.param taur={tauf/5} i0={pol*qset/(tauf-tauf/5)} t0={0.95n+tclk+tr/2}
+.param taur={tauf/5} i0={pol*qset/(tauf-tauf/5)} t0={0.95n+tclk+tr/2+td}
 
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -65,7 +67,6 @@ meas tran cm_n_min min cm_n from=$&tset to=$&tend
 meas tran vt0_max max v(xa.x1.vt0) from=$&tset to=$&tend
 meas tran qdd_s integ i(vdda) from=$&tset to=$&tcyc
 meas tran qdd_n integ i(vddb) from=$&tset to=$&tcyc
-let vddv = vdd
 meas tran vdd_v find v(vdda) at=$&tend
 wrdata strike_wave.txt v(inp) v(inn) i(vset) v(outpa) v(outma) v(xa.x1.dip) v(xa.x1.dim) v(outpb) v(outmb) v(xb.x1.dip) v(xb.x1.dim)
 .endc

@@ -90,10 +90,12 @@ def _print_bench(res) -> None:
             print(f"  energy     {e['label']:<16} {e['e_fj']:6.1f} fJ  (clock input {e['e_clk_fj']:.1f} fJ)")
         for s in d["strike_pos"]:
             print(f"  strike +   {s['label']:<16} Q {s['q_fc']:.3f} fC {'ok' if s['q_ok'] else 'NOT 71 fC'}  "
-                  f"OUTP {s['out_win_v']:.3f} V OUTM {s['out_lose_v']:.3f} V")
+                  f"OUTP {s['out_win_v']:.3f} V OUTM {s['out_lose_v']:.3f} V  (one strike, td "
+                  f"{s.get('td_ps', 0)} ps, tau_f {s.get('tauf_ps', 100)} ps; compared: swing gain)")
         for s in d["strike_neg"]:
             print(f"  strike -   {s['label']:<16} Q {s['q_fc']:.3f} fC {'ok' if s['q_ok'] else 'NOT 71 fC'}  "
                   f"cycle {s['e_cycle_fj']:.1f} fJ vs {s['e_cycle_ref_fj']:.1f} fJ")
+        _print_strike_row(d.get("strike_sweep", []), "strike row")
         for n in d["noise"]:
             if "fit" in n:
                 f = n["fit"]
@@ -114,6 +116,26 @@ def _print_bench(res) -> None:
         for f in d.get("fmax", []):
             print(f"  clock max  {f['label']:<16} {f['f_max_ghz']:.3f} GHz decides 1 mV "
                   f"(period {f['t_pass_ps']:.1f} ps; delay there {f['t_delay_at_fmax_ps']:.1f} ps)")
+    ms = res.get("faults", {}).get("merged_strike") or []
+    if ms:
+        print("--- planted fault: two-path, tail nodes merged"
+              + (" (extracted netlist)" if res.get("source") == "post-layout" else ""))
+        _print_strike_row(ms, "fault")
+
+
+def _print_strike_row(entries, what) -> None:
+    """The strike row per point (two-path): per tau_f the winning output at the start of the
+    evaluation and the worst over the strike times, with its time; the charges."""
+    from .sim import check
+    if not entries:
+        return
+    print(f"  {what}: 71 fC on vt0 at the start of the evaluation (the brief's case) and, where swept, "
+          f"13 times td 0-600 ps after it; the lowest counts ({check.STRIKE_WORDING})")
+    for e in entries:
+        x = check.strike_entry(e)
+        qs = [s["q_fc"] for s in e.get("strikes", [])]
+        q = f"Q {min(qs):.3f}-{max(qs):.3f} fC" if qs else "no strikes"
+        print(f"  {what:<10} {check.strike_line(x)}; {q} ({x['n']} strikes)")
 
 
 def cmd_check(a) -> int:

@@ -8,7 +8,7 @@ import pytest
 
 from kusplit import spec as S
 from kusplit.sim import campaign, check
-from kusplit.sim.corners import SHORT
+from kusplit.sim.corners import SHORT, label
 from kusplit.sim.corners import cores
 from kusplit.sim.benches import Q_STRIKE, Q_TOL
 from kusplit.sim.noisepoint import interval_halfwidth
@@ -42,9 +42,37 @@ def test_every_bench_ran_for_every_variant(short):
 
 
 def test_strike_charge_integrates_back_to_71fC(short):
+    """Every strike: the one-strike runs of every variant, each struck copy of the sweep deck
+    (two-path and the merged-tails fault) and the one-strike confirm runs."""
+    n = 0
     for v in VARIANTS:
         for s in short["variants"][v]["strike_pos"] + short["variants"][v]["strike_neg"]:
             assert abs(s["q_fc"] * 1e-15 - Q_STRIKE) <= Q_TOL * Q_STRIKE, (v, s["label"], s["q_fc"])
+            n += 1
+    for e in short["variants"]["two"]["strike_sweep"] + short["faults"]["merged_strike"]:
+        for s in e["strikes"] + e["confirm"]:
+            assert s["q_ok"] and abs(s["q_fc"] * 1e-15 - Q_STRIKE) <= Q_TOL * Q_STRIKE, (e["label"], s)
+            n += 1
+    assert n == 3 * 2 * len(SHORT) + 2 * (26 + 2 * (len(SHORT) - 1)) + 2 + 2
+
+
+def test_strike_row_swept_at_the_hardest_corner(short, checked):
+    """The two-path at ss/1.08 V/-55 C: both tau_f at all 13 strike times; the start case at
+    both tau_f at the other short corners; the sweep deck agrees with the one-strike deck at the
+    worst strike time of each tau_f and at the start (tau_f 100 ps) at every corner."""
+    from kusplit.sim.benches import STRIKE_DELAYS_PS, STRIKE_TAUS_PS
+    ents = {e["label"]: e for e in short["variants"]["two"]["strike_sweep"]}
+    assert set(ents) == {label(p) for p in SHORT}
+    for lb, e in ents.items():
+        got = sorted((s["td_ps"], s["tauf_ps"]) for s in e["strikes"])
+        times = STRIKE_DELAYS_PS if lb == "ss/1.08 V/-55 C" else (0,)
+        assert e["times"] == ("sweep" if len(times) > 1 else "start")
+        assert got == sorted((d, t) for d in times for t in STRIKE_TAUS_PS), (lb, got)
+    assert len(ents["ss/1.08 V/-55 C"]["confirm"]) == 2
+    xs = checked["strike_xchecks"]
+    assert len(xs) == len(SHORT) + 2 and all(x["ok"] for x in xs), xs
+    r = _row(checked, "strike_two")
+    assert "never easier" in r["extra"]
 
 
 @pytest.mark.parametrize("rid", ["energy", "noise", "offset", "strike_two"])
@@ -102,11 +130,33 @@ def test_energy_reports_clock_separately(short):
             assert 0 < e["e_clk_vi_fj"] < e["e_clk_fj"] and e["e_fj"] > 0
 
 
-def test_planted_fault_merged_tails_fails_strike_row(short):
+def test_planted_fault_merged_tails_fails_strike_row(short, checked):
+    """The merged tails run the row's schedule (swept at ss/1.08 V/-55 C, the start elsewhere)
+    and fail it: some complete, charge-checked strike under 0.75*VDD."""
     r = S.row(S.load(), "strike_two")
     ms = short["faults"]["merged_strike"]
-    assert len(ms) == len(SHORT)
-    assert any(not S.passes(r, s["out_win_v"], s["vdd"]) for s in ms), ms
+    assert {e["label"] for e in ms} == {label(p) for p in SHORT}
+    assert any(not S.passes(r, s["out_win_v"], e["vdd"]) for e in ms for s in e["strikes"]), ms
+    f = [f for f in checked["faults"] if f["row"] == "strike_two"][0]
+    assert f["caught"] and f["n_points"] == len(SHORT), f
+
+
+def test_sweep_deck_agrees_with_one_strike_deck_where_it_is_sensitive(short, checked):
+    """The merged tails at ss/1.08 V/-55 C: the one-strike deck at the worst strike time of each
+    tau_f agrees with the sweep deck within 5 mV, and there the outputs are between the rails
+    (where a 0.3 mV change in the start state moved one by 9 mV when strikes shared a copy), and
+    the strike time moves them (td reaches the source).  Each strike's charge back to 71 fC."""
+    from kusplit.sim.benches import STRIKE_AGREE_V
+    e = [e for e in short["faults"]["merged_strike"] if e["label"] == "ss/1.08 V/-55 C"][0]
+    assert e["times"] == "sweep" and len(e["confirm"]) == 2
+    f = [f for f in checked["faults"] if f["row"] == "strike_two"][0]
+    assert [x["ok"] for x in f["xchecks"]] == [True, True], f["xchecks"]
+    for c in e["confirm"]:
+        s = [s for s in e["strikes"] if (s["td_ps"], s["tauf_ps"]) == (c["td_ps"], c["tauf_ps"])][0]
+        assert abs(s["out_win_v"] - c["out_win_v"]) <= STRIKE_AGREE_V
+    assert any(0.1 < c["out_win_v"] < 0.9 * e["vdd"] for c in e["confirm"]), e["confirm"]
+    outs = [s["out_win_v"] for s in e["strikes"] if s["tauf_ps"] == 50]
+    assert max(outs) - min(outs) > 0.1, outs
 
 
 def test_planted_fault_mn1_finger_pushes_offset_beyond_limit(short):

@@ -2,17 +2,27 @@
 import numpy as np
 
 from kusplit.sim import check
-from kusplit.sim.benches import netlist
+from kusplit.sim.benches import STRIKE_DELAYS_PS, STRIKE_TAUS_PS, netlist
 from kusplit.sim.fit import phi_cdf, probit
 
 PT = {"corner": "tt", "vdd": 1.2, "temp": 27.0, "label": "tt/1.2 V/27 C"}
+
+
+def _sweep(out, q):
+    """The strike row swept at typical (13 strike times x 2 tau_f), with the one-strike runs at
+    the worst strike time of each tau_f (tests/test_strike_row.py holds the row in detail)."""
+    st = [{"td_ps": d, "tauf_ps": t, "q_fc": q, "q_ok": abs(q - 71) <= 0.71, "out_win_v": out, "out_lose_v": 0.0}
+          for t in STRIKE_TAUS_PS for d in STRIKE_DELAYS_PS]
+    conf = [{"td_ps": 0, "tauf_ps": t, "q_fc": 71.0, "q_ok": True, "out_win_v": out, "out_lose_v": 0.0}
+            for t in STRIKE_TAUS_PS]
+    return [{**PT, "times": "sweep", "fault": None, "strikes": st, "confirm": conf, "ref": []}]
 
 
 def _res(e_fj=60.0, sigma=0.3, ci=(0.25, 0.36), rms=5.0, out=1.2, q=71.0):
     strike = {**PT, "q_fc": q, "q_ok": abs(q - 71) <= 0.71, "out_win_v": out, "out_lose_v": 0.0,
               "drop_cm_v": 1.0, "drop_cm_ref_v": 1.1, "e_cycle_fj": 70, "e_cycle_ref_fj": 60, "vdd": 1.2}
     d = {"energy": [{**PT, "e_fj": e_fj, "e_clk_fj": 10, "e_clk_vi_fj": 3}],
-         "strike_pos": [strike], "strike_neg": [dict(strike)], "noise_ac": [],
+         "strike_pos": [strike], "strike_neg": [dict(strike)], "noise_ac": [], "strike_sweep": _sweep(out, q),
          "noise": [{**PT, "fit": {"sigma": sigma, "mu": 0, "ci_lo": ci[0], "ci_hi": ci[1], "n": 100}}],
          "offset": [{**PT, "n": 40, "rms_mv": rms, "sigma_mv": rms, "mean_mv": 0.0, "samples": []}]}
     return {"form": "short", "variants": {"unhardened": d, "two": d}, "faults": {}, "errors": [],
@@ -34,8 +44,14 @@ def test_each_row_can_fail(tmp_path):
     assert _status(check.rows(_res(e_fj=151), tmp_path), "energy") == "FAIL"
     assert _status(check.rows(_res(rms=10.5), tmp_path), "offset") == "FAIL"
     assert _status(check.rows(_res(out=0.8), tmp_path), "strike_two") == "FAIL"     # 0.8 < 0.9 V
+    assert _status(check.rows(_res(out=0.899), tmp_path), "strike_two") == "FAIL"   # just past 0.9 V
+    assert _status(check.rows(_res(out=0.901), tmp_path), "strike_two") == "PASS"   # just inside
     assert _status(check.rows(_res(sigma=0.7, ci=(0.62, 0.8)), tmp_path), "noise") == "FAIL"
     assert _status(check.rows(_res(q=70.0), tmp_path), "strike_two") == "FAIL"      # charge off by 1.4 %
+    assert _status(check.rows(_res(q=71.72), tmp_path), "strike_two") == "FAIL"     # just past +1 %
+    assert _status(check.rows(_res(q=70.28), tmp_path), "strike_two") == "FAIL"     # just past -1 %
+    assert _status(check.rows(_res(q=71.70), tmp_path), "strike_two") == "PASS"     # just inside
+    assert _status(check.rows(_res(q=70.30), tmp_path), "strike_two") == "PASS"
 
 
 def test_noise_row_is_graded_by_the_upper_bound(tmp_path):

@@ -208,6 +208,14 @@ def test_campaign_runs_delay_at_every_point_and_fmax_at_typical(monkeypatch, tmp
     monkeypatch.setattr(B, "noise_ac", fake("noise_ac", sigma_est_mv=0.4))
     monkeypatch.setattr(B, "energy", fake("energy", e_fj=60, e_clk_fj=15, e_clk_vi_fj=3))
     monkeypatch.setattr(B, "strike", fake("strike", **strike))
+
+    def fake_sweep(variant, op, work, schedule, fault=None, pol=1):
+        calls.append(("strike_sweep", variant, op.tag))
+        return {"vdd": op.vdd, "out_win_ref_v": 1.2, "out_lose_ref_v": 0.0, "drop_cm_ref_v": 1.0, "cpu_s": 0.0,
+                "strikes": [{"td_ps": d, "tauf_ps": t, "q_fc": 71.0, "q_ok": True, "out_win_v": 1.2,
+                             "out_lose_v": 0.0, "drop_cm_v": 1.0, "vt0_max_v": 0.3, "pre_v": 0.0}
+                            for d, t in schedule]}
+    monkeypatch.setattr(B, "strike_sweep", fake_sweep)
     monkeypatch.setattr(B, "offset", fake("offset", seed=None, vos_mv=0.0, res_mv=0.0))
     monkeypatch.setattr(B, "delay", fake("delay", **{k: v for k, v in _delay().items() if k not in PT}))
     monkeypatch.setattr(B, "decision_time", fake("decision_time", t_dec_ps=298.0))

@@ -108,3 +108,15 @@ def test_post_layout_noise_measured_at_the_worst_point_of_the_full_grid(post):
     assert POST_NOISE_WORST in GRID and POST_NOISE_WORST[2] == max(p[2] for p in GRID)
     got = {n["label"] for n in post["variants"]["two"]["noise"]}
     assert got == {label(p) for p in (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, got
+
+
+def test_post_layout_merged_tails_fault_fails_strike_row(post, build_dir):
+    """The merged-tails fault on the extracted two-path netlist (VT1 renamed VT0), struck at
+    ss/1.08 V/-55 C at the start and 100 and 200 ps later with both tau_f, fails the strike row
+    (its one-strike runs agreeing with the sweep deck)."""
+    ms = post["faults"]["merged_strike"]
+    assert [(e["label"], e["fault"], e["times"], len(e["strikes"]), len(e["confirm"])) for e in ms] == [
+        ("ss/1.08 V/-55 C", "merged_extracted", "window", 6, 2)]
+    out = check.rows(post, build_dir / "layout")
+    f = [f for f in out["faults"] if f["row"] == "strike_two"]
+    assert len(f) == 1 and f[0]["caught"], f

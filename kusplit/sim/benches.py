@@ -11,6 +11,10 @@ generated text (never the generator):
               tail through the same probe xa.x1.vt0 (a pure rename of one net)
   mn1_finger  one finger of the first INP-side input device (MN1 or MN1_0)
               dropped: w minus one finger width, ng minus one
+  merged_extracted
+              the same tie as merged on the extracted two-path netlist in use
+              (use_netlists): net VT1 renamed VT0 (merge_tails), so the
+              post-layout campaign runs the planted fault too
 """
 from __future__ import annotations
 
@@ -23,9 +27,22 @@ from . import ngspice as ng
 
 Q_STRIKE = 71e-15       # C, the brief's deposited charge
 Q_TOL = 0.01            # the strike bench fails unless it integrates back within 1 %
-TAU_F = 100e-12         # s; tau_r = tau_f/5 (see docs/datasheet-*.md for the reason)
+TAU_F = 100e-12         # s; tau_r = tau_f/5 (see docs/datasheet-*.md for the reason); the one-strike
+                        # deck's default: compared strikes (unhardened, four-path) and negative strikes
+# The strike row (strike_two) is graded at both fall times and, where the form sweeps, at every
+# strike time: td = 0 is the brief's case (the middle of the rising clock edge), the rest are
+# later in the evaluation, where the drain-gated tail resets have let go (stricter, never easier).
+STRIKE_TAUS_PS = (50, 100)                          # tau_f, ps; tau_r = tau_f/5
+STRIKE_DELAYS_PS = tuple(range(0, 601, 50))         # td after the start of the evaluation, ps (13)
+# The merged-tails fault on the extracted netlist (post-layout CI form) is struck at the start and
+# where the schematic's merged tails collapse (100-200 ps later), both tau_f: a failing strike
+# proves the row fails; a fault that passes there is NOT caught (CI fails, never a silent pass)
+STRIKE_FAULT_WINDOW_PS = (0, 100, 200)
+STRIKE_PLANS = {"sweep": STRIKE_DELAYS_PS, "start": (0,), "window": STRIKE_FAULT_WINDOW_PS}
+STRIKE_AGREE_V = 0.005  # the sweep deck against the one-strike deck at the same (td, tau_f), at most
+STRIKE_PRE_V = 1e-4     # a struck copy against the reference before any strike (sum over 5 nodes)
 NT_NOISE = 4.9731e-12   # s, the previous bench's trnoise grid, incommensurate with the clock edges
-FAULTS = ("merged", "mn1_finger")
+FAULTS = ("merged", "mn1_finger", "merged_extracted")
 
 
 class BenchError(RuntimeError):
@@ -50,6 +67,10 @@ def netlist(variant: str, fault: str | None = None) -> str:
         return _SOURCE[variant] if variant in _SOURCE else nl.write(variant)
     if fault == "merged":
         return re.sub(r"\bVT\b", "VT0", nl.write(variant, split="merged"))
+    if fault == "merged_extracted":
+        if variant not in _SOURCE:
+            raise BenchError("merged_extracted: no extracted netlist in use (use_netlists)")
+        return merge_tails(_SOURCE[variant])
     if fault == "mn1_finger":
         text = nl.write(variant)
         fw = SIZING["MIN"].finger_um
@@ -63,6 +84,18 @@ def netlist(variant: str, fault: str | None = None) -> str:
     raise BenchError(f"unknown fault '{fault}' (choose one of: {', '.join(FAULTS)})")
 
 
+def merge_tails(text: str) -> str:
+    """The merged-tails fault on any two-path netlist text (e.g. Magic's extraction): net VT1
+    renamed VT0, a pure rename of one net (what netlist('two', 'merged') is to the schematic).
+    A capacitance extracted between the two tails becomes one from VT0 to itself."""
+    pat = re.compile(r"(?<![\w.])VT1(?![\w.])")
+    if not pat.search(text) or not re.search(r"(?<![\w.])VT0(?![\w.])", text):
+        raise BenchError("merge_tails: the netlist has no nets VT0 and VT1 (not a two-path netlist?)")
+    if re.search(r"(?<![\w.])VT[2-9](?![\w.])", text):
+        raise BenchError("merge_tails: the netlist has more than two tail nets (four-path?)")
+    return pat.sub("VT0", text)
+
+
 def energy(variant, op: ng.OpPoint, work: Path, fault=None, ncyc: int = 4) -> dict:
     r = ng.run("energy.cir", work, netlist(variant, fault), op)
     vdd = r["vdd_v"]
@@ -71,20 +104,98 @@ def energy(variant, op: ng.OpPoint, work: Path, fault=None, ncyc: int = 4) -> di
             "e_clk_vi_fj": r["e_clk_vi"] / ncyc * 1e15}
 
 
-def strike(variant, op: ng.OpPoint, work: Path, pol: int = 1, fault=None) -> dict:
-    """Strike of the second evaluation on tail node vt0; pol=+1 raises the node."""
+def strike(variant, op: ng.OpPoint, work: Path, pol: int = 1, fault=None, td_ps: int = 0,
+           tauf_ps: int = round(TAU_F * 1e12)) -> dict:
+    """One strike (benches/strike.cir) of the second evaluation on tail node vt0, td_ps after its
+    start (the middle of the rising clock edge), fall time tauf_ps; pol=+1 raises the node."""
     op = ng.OpPoint(op.corner, op.vdd, op.temp, op.mismatch, op.seed,
-                    {**op.params, "pol": pol, "tauf": f"{TAU_F:g}", "qset": f"{Q_STRIKE:g}"})
+                    {**op.params, "pol": pol, "tauf": f"{tauf_ps}p", "qset": f"{Q_STRIKE:g}",
+                     "td": f"{td_ps}p"})
     r = ng.run("strike.cir", work, netlist(variant, fault), op)
     vdd = r["vdd_v"]
     q = r["qset_int"] * pol     # the source's charge, signed by the strike direction
-    return {"pol": pol, "q_fc": q * 1e15, "q_ok": abs(q - Q_STRIKE) <= Q_TOL * Q_STRIKE,
+    return {"pol": pol, "td_ps": td_ps, "tauf_ps": tauf_ps,
+            "q_fc": q * 1e15, "q_ok": abs(q - Q_STRIKE) <= Q_TOL * Q_STRIKE,
             "out_win_v": r["outp_s"], "out_lose_v": r["outm_s"],
             "out_win_ref_v": r["outp_n"], "out_lose_ref_v": r["outm_n"],
             "drop_cm_v": vdd - r["cm_s_end"], "drop_cm_ref_v": vdd - r["cm_n_end"],
             "e_cycle_fj": -r["qdd_s"] * vdd * 1e15, "e_cycle_ref_fj": -r["qdd_n"] * vdd * 1e15,
-            "vt0_max_v": r["vt0_max"], "vdd": vdd,
+            "vt0_max_v": r["vt0_max"], "vdd": vdd, "cpu_s": r["cpu_s"],
             "wave": str(Path(work) / "strike_wave.txt")}
+
+
+def strike_schedule(delays_ps=STRIKE_DELAYS_PS, taus_ps=STRIKE_TAUS_PS) -> list[tuple[int, int]]:
+    """(td_ps, tauf_ps) of every strike: each fall time at each strike time."""
+    return [(int(d), int(t)) for t in taus_ps for d in delays_ps]
+
+
+def strikes_inc(schedule) -> str:
+    """benches/strike_sweep.cir's strikes.inc: one struck copy, strike and sense source per
+    (td_ps, tauf_ps); the direction is the deck's parameter pol (corner.inc)."""
+    if not schedule:
+        raise BenchError("strike_sweep: empty schedule")
+    lines = [f"* strike schedule written by kusplit: {len(schedule)} strikes, one struck copy each",
+             f".csparam nstrike={len(schedule)}"]
+    for j, (td, tau) in enumerate(schedule):
+        if not (0 <= td and tau > 0):
+            raise BenchError(f"strike_sweep: bad strike time/fall time {td} ps / {tau} ps")
+        ts = f"{{t0+{td}p}}"
+        lines += [f"* strike {j}: td = {td} ps after the start of the evaluation, tau_f = {tau} ps, "
+                  f"tau_r = {tau / 5:g} ps",
+                  f"XS{j} vdd 0 clk inp inn outp{j} outm{j} dut",
+                  f"CP{j} outp{j} 0 {{cload}}", f"CM{j} outm{j} 0 {{cload}}",
+                  f"ISET{j} 0 nset{j} EXP(0 {{pol*qset/({tau}p-{tau / 5:g}p)}} {ts} {tau / 5:g}p {ts} {tau}p)",
+                  f"VSET{j} nset{j} xs{j}.x1.vt0 0"]
+    return "\n".join(lines) + "\n"
+
+
+_NUM = r"([-+0-9.eE]+)"
+_SWEEP_KEYS = ("pre", "q", "outp", "outm", "cm", "vt0_max")
+_SWEEP_LINE = re.compile(r"^strike j (\d+) " + " ".join(f"{k} {_NUM}" for k in _SWEEP_KEYS) + r"\s*$", re.M)
+
+
+def parse_sweep(out: str, schedule, vdd: float, pol: int = 1) -> list[dict]:
+    """The per-strike lines of strike_sweep.cir, one per strike of the schedule, in order; any
+    line missing, repeated or unparsed is an error (never a short result)."""
+    got = [m.groups() for m in _SWEEP_LINE.finditer(out)]
+    n_lines = sum(1 for l in out.splitlines() if l.startswith("strike j "))
+    if n_lines != len(got):
+        raise BenchError(f"strike_sweep: {n_lines - len(got)} strike lines not parsed")
+    if [int(g[0]) for g in got] != list(range(len(schedule))):
+        raise BenchError(f"strike_sweep: {len(got)} strike lines read, {len(schedule)} strikes scheduled")
+    rows = []
+    for (td, tau), g in zip(schedule, got):
+        try:
+            x = dict(zip(_SWEEP_KEYS, (float(v) for v in g[1:])))
+        except ValueError:
+            raise BenchError(f"strike_sweep: strike line {g[0]} has a value that is not a number: "
+                             f"{' '.join(g[1:])}") from None
+        q = x["q"] * pol
+        if x["pre"] > STRIKE_PRE_V:
+            raise BenchError(f"strike_sweep: struck copy {g[0]} differs from the reference by "
+                             f"{x['pre'] * 1e3:.3f} mV before any strike")
+        rows.append({"td_ps": td, "tauf_ps": tau, "q_fc": q * 1e15,
+                     "q_ok": abs(q - Q_STRIKE) <= Q_TOL * Q_STRIKE,
+                     "out_win_v": x["outp"], "out_lose_v": x["outm"], "drop_cm_v": vdd - x["cm"],
+                     "vt0_max_v": x["vt0_max"], "pre_v": x["pre"]})
+    return rows
+
+
+def strike_sweep(variant, op: ng.OpPoint, work: Path, schedule, fault=None, pol: int = 1) -> dict:
+    """Many strikes in one transient (benches/strike_sweep.cir): one struck copy per
+    (td_ps, tauf_ps) of the schedule, each struck once in the second evaluation, beside one
+    unstruck reference copy.  Returns the reference's outputs and one row per strike."""
+    schedule = [(int(d), int(t)) for d, t in schedule]
+    op = ng.OpPoint(op.corner, op.vdd, op.temp, op.mismatch, op.seed,
+                    {**op.params, "pol": pol, "qset": f"{Q_STRIKE:g}"})
+    r, out = ng.run("strike_sweep.cir", work, netlist(variant, fault), op,
+                    files={"strikes.inc": strikes_inc(schedule)}, stdout=True)
+    if int(r.get("nstrike", -1)) != len(schedule):
+        raise BenchError(f"strike_sweep: the deck ran {r.get('nstrike')} strikes, {len(schedule)} scheduled")
+    vdd = r["vdd_v"]
+    return {"vdd": vdd, "out_win_ref_v": r["outp_n"], "out_lose_ref_v": r["outm_n"],
+            "drop_cm_ref_v": vdd - r["cm_n"], "cpu_s": r["cpu_s"],
+            "strikes": parse_sweep(out, schedule, vdd, pol)}
 
 
 def input_device() -> dict:

@@ -12,6 +12,41 @@ typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with t
 .noise estimate per variant (cross-checks, and the previous TRNOISE bench for comparison, at
 the hot corner); 40-seed Monte Carlo offset at typical and the two extremes.
 
+Strikes.  The strike row (strike_two, the two-path variant) is graded at tau_f = 50 and 100 ps
+(tau_r = tau_f/5, 71 fC, positive, on vt0): at the start of the evaluation (the brief's case) at
+every point of the form, and at 13 strike times td = 0, 50, ..., 600 ps after the start (the
+sweep) at the form's sweep points: every grid point in the full form, ss/1.08 V/-55 C (the
+hardest strike corner) in both CI forms.  The lowest winning output counts: stricter than the
+brief's case, never easier.  The sweep is benches/strike_sweep.cir, one struck copy per strike
+beside one unstruck reference in one transient, one run per tau_f (13 struck copies); the
+start case is the same deck with 2 struck copies.  Its figure is checked against the one-strike
+deck (benches/strike.cir) at the worst strike time of each tau_f (second stage; for the
+merged-tails fault too, where the outputs are between the rails) and, at every point, at the
+start with tau_f = 100 ps (the one-strike run of the compared strikes).
+CPU measured (one core alone, ngspice 45, two-path, ss/1.08 V/-55 C; schematic / extracted
+before the drain-gated layout): one-strike deck 6.8 / 12.3 s; sweep deck, 13 strikes of one
+tau_f, 34.7 / 87.9 s (13 one-strike runs: 88 / 160 s); start case (2 strikes) 7.3 / 12.9 s.
+In `make test` (2 cores, the drain-gated layout, whose extraction simulates slower): short form
+226 s CPU for the strike row and its fault (two-path sweep 71, start cases 27, fault sweep 74
+and start cases 24, 4 one-strike checks 30), less the 34 s of the fault's 5 one-strike runs it
+replaced; post-layout form 226 s two-path sweep, 74 s start cases, 28 s one-strike checks, and
+the fault swept over all 13 times 212 s + 30 s: about 6.5 min wall in all.  The post-layout fault
+is therefore struck at td 0, 100 and 200 ps only (fault_window: 6 strikes, about a quarter of
+that), where the schematic's merged tails collapse; a fault that passes there is not caught.
+Rejected: the strikes in successive evaluations of one copy (a strike left 0.3 mV in the next
+evaluation's start state and moved a metastable output by 9 mV; with one unstruck cycle between,
+56 s schematic for 13 strikes, against 35 s here).
+The unhardened and four-path strikes are compared (swing gain), not graded: one strike each,
+at the start of the evaluation, tau_f = 100 ps (benches/strike.cir), as the two-path's
+strike_pos beside them; negative strikes likewise (energy of the struck cycle).
+The merged-tails planted fault runs the strike row's schedule of the form: schematic
+(benches.netlist('two', 'merged')) in the short and full forms; in the post-layout form the same
+tie on the extracted two-path netlist (fault 'merged_extracted', VT1 renamed VT0) at
+ss/1.08 V/-55 C, struck at td 0, 100 and 200 ps with both tau_f.  On the schematic it passes at
+the start at all 45 grid points and fails only at ss/1.08 V/-55 C, 50-100 ps into the evaluation
+(tau_f 50 ps td 100 ps 0.232 V; tau_f 100 ps td 50 ps 0.360 V, td 100 ps 0.786 V): the CI forms
+sweep exactly there.
+
 Speed, in every form (compared, not graded): the decision delay (benches/delay.cir, 1 mV, periodic
 steady state) at every point of the form, with the noise bench's decision time (noise_traj.cir)
 beside it as its cross-check; the highest clock that still decides 1 mV (benches/fmax.cir,
@@ -41,21 +76,28 @@ from .corners import GRID, HOT, HOT_CORNERS, POST_NOISE_WORST, SHORT, TYPICAL, P
 from .noisepoint import NoisePoint
 
 NOISE_DECISIONS = 320       # decisions per noise point
+STRIKE_WORST = SHORT[3]     # ss/1.08 V/-55 C, the hardest strike corner: both CI forms sweep here
+# strike_sweep: the points where the strike row is swept over its 13 strike times (the start
+# case at both tau_f at every other point of the form); fault_strike: the points where the
+# merged-tails fault runs, with the same schedule as the row there, or with fault_window at the
+# start and 100 and 200 ps later only (benches.STRIKE_FAULT_WINDOW_PS)
 FORMS = {
     "short": dict(points=SHORT, noise={"two": (TYPICAL,) + SHORT[1:3] + (HOT,)},
                   noise_all=(TYPICAL,), xcheck={("two", HOT)}, trnoise=False,
                   noise_extra=0, mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10,
-                  fmax_points=(TYPICAL,)),
+                  fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=SHORT),
     # post-layout CI form: the short corners; transient noise only for the graded two-path
-    # variant; no negative strikes (compared, not graded: the schematic run reports them)
+    # variant; no negative strikes (compared, not graded: the schematic run reports them); the
+    # merged-tails fault on the extracted netlist at the sweep point only
     "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, noise_all=(),
                  xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
                  mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
-                 fmax_points=(TYPICAL,)),
+                 fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
+                 fault_window=True),
     "full": dict(points=GRID, noise={v: SHORT[:3] + HOT_CORNERS for v in nl.VARIANTS},
                  noise_all=(), xcheck={(v, HOT) for v in nl.VARIANTS}, trnoise=True,
                  noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10,
-                 fmax_points=(TYPICAL,)),
+                 fmax_points=(TYPICAL,), strike_sweep=GRID, fault_strike=GRID),
 }
 RESULTS = Path("build") / "bench"
 
@@ -86,7 +128,10 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
                                           "delay": [], "fmax": []}
                                       for v in variants},
            "faults": {"merged_strike": [], "mn1_offset": None}, "errors": [],
-           "source": "post-layout" if netlists is not None else "schematic"}
+           "source": "post-layout" if netlists is not None else "schematic",
+           "strike_plan": {}}
+    if "two" in variants:
+        res["variants"]["two"]["strike_sweep"] = []
     R = res["variants"]
     if netlists is not None:
         # wiring capacitance on the clock input (Magic): the post-layout clock energy's cross-check
@@ -119,6 +164,9 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
             def fmjob(v=v, pt=pt):
                 R[v]["fmax"].append({**_pt(pt), **B.fmax(v, _op(pt), work / v / "fmax" / tag(pt))})
             pool.add(f"fmax {v} {tag(pt)}", fmjob)
+    # the strike row: the sweeps next (the longest single runs), then the start cases
+    if "two" in variants:
+        _strike_jobs(pool, cfg, work, res, netlists is not None)
     for v in variants:
         ac = {(r["corner"], r["vdd"], r["temp"]): r for r in R[v]["noise_ac"]}
         npts = list(cfg["noise"].get(v, ())) + [p for p in cfg["noise_all"]
@@ -164,13 +212,9 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
                                             work / v / "offset" / f"{tag(pt)}_s{seed}"))
                 pool.add(f"offset {v} {tag(pt)} seed {seed}", ojob)
 
-    # planted faults (the test suite also runs them on their own)
+    # planted faults (the test suite also runs them on their own); the merged-tails fault's
+    # strikes were added with the strike row's (_strike_jobs)
     if "two" in variants and netlists is None:
-        for pt in cfg["points"]:
-            def fjob(pt=pt):
-                r = B.strike("two", _op(pt), work / "fault_merged" / tag(pt), 1, fault="merged")
-                res["faults"]["merged_strike"].append({**_pt(pt), **r})
-            pool.add(f"fault merged {tag(pt)}", fjob)
         fs = []
         res["faults"]["mn1_offset"] = {**_pt(TYPICAL), "variant": "two", "samples": fs}
         for seed in range(1, cfg["fault_seeds"] + 1):
@@ -194,6 +238,11 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
             R[v][key].sort(key=lambda r: (r["corner"], r["vdd"], r["temp"]))
     if res["faults"]["mn1_offset"]:
         _offset_stats(res["faults"]["mn1_offset"])
+    for e in R.get("two", {}).get("strike_sweep", []) + res["faults"]["merged_strike"]:
+        e["strikes"].sort(key=lambda s: (s["tauf_ps"], s["td_ps"]))
+        e["confirm"].sort(key=lambda s: s["tauf_ps"])
+    if "two" in R:
+        R["two"]["strike_sweep"].sort(key=lambda r: (r["corner"], r["vdd"], r["temp"]))
     res["faults"]["merged_strike"].sort(key=lambda r: (r["corner"], r["vdd"], r["temp"]))
     B.use_netlists(None)
     res["runtime_s"] = round(time.time() - t0, 1)
@@ -205,6 +254,74 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     (root / f"results-{form}.json").write_text(text)
     (root / "results.json").write_text(text)
     return res
+
+
+def strike_plan(pt, cfg, fault: bool = False) -> str:
+    """The strike plan at point pt: 'sweep' (13 strike times), 'start' (td 0) or, for the fault
+    where the form says so, 'window' (benches.STRIKE_FAULT_WINDOW_PS); both tau_f in each."""
+    if fault and cfg.get("fault_window"):
+        return "window"
+    return "sweep" if pt in cfg["strike_sweep"] else "start"
+
+
+def strike_times(pt, cfg, fault: bool = False) -> tuple[int, ...]:
+    """The strike times (ps after the start of the evaluation) at point pt."""
+    return B.STRIKE_PLANS[strike_plan(pt, cfg, fault)]
+
+
+def _strike_jobs(pool, cfg, work: Path, res: dict, post: bool) -> None:
+    """The strike row's runs for the two-path variant and the merged-tails fault: at every point
+    of the form both tau_f at the start of the evaluation, and at the sweep points both tau_f at
+    every strike time (one benches/strike_sweep.cir run per tau_f there, one run for the start
+    case elsewhere).  After each swept tau_f, the one-strike deck at its worst strike time
+    (the independent check of the figure; for the fault, where its outputs are between the rails,
+    the most sensitive check of the deck).  Each entry records its plan
+    ('sweep' or 'start') so that the check can tell a missing strike from one never asked."""
+    R_two = res["variants"]["two"]
+    fault = "merged_extracted" if post else "merged"
+    plan = res["strike_plan"]
+    plan["two"] = {}
+    plan["fault"] = {}
+    runs = [("two", None, cfg["points"], R_two["strike_sweep"]),
+            ("fault", fault, cfg["fault_strike"], res["faults"]["merged_strike"])]
+    for who, flt, points, dest in runs:
+        # sweep points first: the longest runs should not trail at the end of the pool
+        for pt in sorted(points, key=lambda p: p not in cfg["strike_sweep"]):
+            kind = strike_plan(pt, cfg, flt is not None)
+            times = B.STRIKE_PLANS[kind]
+            plan[who][label(pt)] = kind
+            e = {**_pt(pt), "times": kind, "fault": flt, "strikes": [], "ref": [], "confirm": [],
+                 "cpu_s": 0.0}
+            dest.append(e)
+            groups = [(t,) for t in B.STRIKE_TAUS_PS] if kind == "sweep" else [B.STRIKE_TAUS_PS]
+            for taus in groups:
+                name = "_".join(f"tau{t}" for t in taus)
+                w = work / ("two" if flt is None else f"fault_{flt}") / "strike_sweep" / tag(pt) / name
+
+                def sjob(pt=pt, taus=taus, w=w, e=e, flt=flt, times=times):
+                    r = B.strike_sweep("two", _op(pt), w, B.strike_schedule(times, taus), fault=flt)
+                    e["strikes"].extend(r["strikes"])
+                    e["ref"].append({k: r[k] for k in ("out_win_ref_v", "out_lose_ref_v", "drop_cm_ref_v")})
+                    e["cpu_s"] += r["cpu_s"]
+                    return r
+
+                def then(r, pt=pt, e=e, flt=flt, kind=kind):
+                    if kind == "start":
+                        return []
+                    jobs = []
+                    for tau in sorted({s["tauf_ps"] for s in r["strikes"]}):
+                        worst = min((s for s in r["strikes"] if s["tauf_ps"] == tau), key=lambda s: s["out_win_v"])
+
+                        def cjob(tau=tau, td=worst["td_ps"], pt=pt, e=e, flt=flt):
+                            w = work / ("two" if flt is None else f"fault_{flt}") / "strike_confirm" / tag(pt)
+                            c = B.strike("two", _op(pt), w / f"tau{tau}", 1, fault=flt, td_ps=td, tauf_ps=tau)
+                            e["confirm"].append({"td_ps": td, "tauf_ps": tau, "cpu_s": c.get("cpu_s"),
+                                                 **{k: c[k] for k in ("q_fc", "q_ok", "out_win_v", "out_lose_v")}})
+                        jobs.append((f"strike confirm {'two' if flt is None else 'fault ' + flt} {tag(pt)} "
+                                     f"tau_f {tau} ps td {worst['td_ps']} ps", cjob))
+                    return jobs
+                pool.add(f"strike {kind} {'two' if flt is None else 'fault ' + flt} {tag(pt)} {name}",
+                         sjob, then)
 
 
 def _offset_stats(o):

@@ -18,7 +18,8 @@ from pathlib import Path
 
 from .. import spec as S
 from ..circuit import netlist as nl
-from .benches import Q_TOL, Q_STRIKE
+from .benches import (Q_STRIKE, Q_TOL, STRIKE_AGREE_V, STRIKE_DELAYS_PS, STRIKE_PLANS,
+                      STRIKE_TAUS_PS, TAU_F)
 
 LAYOUT = Path("build") / "layout"
 
@@ -87,17 +88,11 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
             f"{v} @ {lb} {x:+.3f}" for x, v, lb in trips))
     areas = [(a, v, "layout bbox", 0) for v in R for a in [_area(v, layout_root)] if a is not None]
     graded("area", areas, "um^2")
-    # strike: the charge must integrate back to 71 fC within 1 % or the row fails
-    st = R.get("two", {}).get("strike_pos", [])
-    bad_q = [s for v in R for s in R[v]["strike_pos"] + R[v]["strike_neg"] if not s["q_ok"]]
-    ent = graded("strike_two", [(s["out_win_v"], "two", s["label"], s["vdd"]) for s in st], "V")
-    if ent is not None and bad_q:
-        ent["status"] = "FAIL"
-        out["notes"].append(f"strike: {len(bad_q)} runs did not integrate back to 71 fC within 1 %")
-    qs = [s["q_fc"] for v in R for s in R[v]["strike_pos"] + R[v]["strike_neg"]]
-    if qs:
-        out["notes"].append(f"strike charge integrated back: {min(qs):.3f}-{max(qs):.3f} fC over {len(qs)} runs "
-                            f"(required {Q_STRIKE*1e15:g} fC +- {Q_TOL*100:g} %)")
+    # strike: graded at both tau_f, at the start of the evaluation at every point and over the
+    # 13 strike times where the form sweeps; every strike's charge must integrate back to 71 fC
+    # within 1 %, every planned strike must have a result, and the sweep deck must agree with the
+    # one-strike deck, or the row fails
+    _strike_row(out, graded, spec, res, R)
 
     # ---- compared rows (typical and worst corner) ----
     def by_pt(lst):
@@ -123,11 +118,8 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
     f = res.get("faults", {})
     ms = f.get("merged_strike") or []
     if ms:
-        r = S.row(spec, "strike_two")
-        caught = [s["label"] for s in ms if not S.passes(r, s["out_win_v"], s["vdd"])]
-        out["faults"].append({"fault": "two-path, tail nodes merged", "row": "strike_two",
-                              "caught": bool(caught), "detail": ", ".join(
-                                  f"{s['label']}: {s['out_win_v']:.3f} V" for s in ms)})
+        out["faults"].append(strike_fault(S.row(spec, "strike_two"), ms, res.get("strike_plan", {}).get("fault"),
+                                          res.get("source", "schematic")))
     mo = f.get("mn1_offset")
     if mo and "rms_mv" in mo:
         r = S.row(spec, "offset")
@@ -138,6 +130,232 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
     for name, err in res.get("errors", []):
         out["notes"].append(f"bench error: {name}: {err}")
     return out
+
+
+# ---- the strike row ----------------------------------------------------------------------
+STRIKE_WORDING = "stricter than the brief's case (td = 0), never easier"
+
+
+def strike_expected(times: str):
+    """The (td_ps, tauf_ps) a strike entry must hold: both tau_f at td = 0 ('start'), at every
+    strike time ('sweep') or at the fault's window ('window', post-layout fault only); None for
+    anything else."""
+    delays = STRIKE_PLANS.get(times) if isinstance(times, str) else None
+    if delays is None:
+        return None
+    return {(d, t) for t in STRIKE_TAUS_PS for d in delays}
+
+
+def plan_words(times) -> str:
+    d = STRIKE_PLANS.get(times) if isinstance(times, str) else None
+    if times == "sweep":
+        return f"swept td {d[0]}-{d[-1]} ps, {len(d)} times"
+    if times == "start":
+        return "start only"
+    if d:
+        return f"td {', '.join(map(str, d))} ps"
+    return f"plan {times!r}"
+
+
+def _num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _q_ok(s) -> bool:
+    q = s.get("q_fc")
+    return _num(q) and abs(q * 1e-15 - Q_STRIKE) <= Q_TOL * Q_STRIKE and s.get("q_ok") is not False
+
+
+def strike_entry(e: dict) -> dict:
+    """One point's strikes: complete against its plan, every charge back to 71 fC, the lowest
+    winning output, and per tau_f the output at the start and the worst over the strike times
+    (with its time).  problems: why this point cannot pass whatever its outputs."""
+    exp = strike_expected(e.get("times"))
+    problems, got = [], {}
+    if exp is None:
+        problems.append(f"unknown strike plan {e.get('times')!r}")
+        exp = set()
+    for s in e.get("strikes", []):
+        key = (s.get("td_ps"), s.get("tauf_ps"))
+        v = s.get("out_win_v")
+        if not all(isinstance(k, int) and not isinstance(k, bool) for k in key):
+            problems.append(f"a strike without its strike time and fall time: {key}")
+            continue
+        if not _num(v):
+            problems.append(f"no output at td {key[0]} ps, tau_f {key[1]} ps")
+            continue
+        if not _q_ok(s):
+            problems.append(f"charge {s.get('q_fc')} fC at td {key[0]} ps, tau_f {key[1]} ps "
+                            f"(required {Q_STRIKE * 1e15:g} fC +- {Q_TOL * 100:g} %)")
+        got.setdefault(key, []).append(v)
+    missing = sorted(exp - got.keys(), key=lambda k: (k[1], k[0]))
+    if missing:
+        problems.append("missing " + ", ".join(f"td {d} ps/tau_f {t} ps" for d, t in missing))
+    per_tau = {}
+    for t in sorted({k[1] for k in got}):
+        pts = sorted((min(v), d) for (d, tt), v in got.items() if tt == t)
+        start = min(got[(0, t)]) if (0, t) in got else None
+        per_tau[t] = {"start": start, "worst": pts[0][0], "worst_td": pts[0][1], "n": len(pts)}
+    lowest = min((min(v) for v in got.values()), default=None)
+    return {"label": e.get("label"), "vdd": e.get("vdd"), "times": e.get("times"), "per_tau": per_tau,
+            "lowest": lowest, "problems": problems, "n": sum(len(v) for v in got.values())}
+
+
+def strike_line(x: dict) -> str:
+    """'<point> (swept|start): tau_f 50 ps: start 1.080 V, worst 1.079 V at td 150 ps; ...'"""
+    parts = []
+    for t, p in x["per_tau"].items():
+        st = "-" if p["start"] is None else f"{p['start']:.4f} V"
+        if x["times"] != "start":
+            parts.append(f"tau_f {t} ps: start {st}, worst {p['worst']:.4f} V at td {p['worst_td']} ps")
+        else:
+            parts.append(f"tau_f {t} ps: start {st}")
+    line = f"{x['label']} ({plan_words(x['times'])}): " + "; ".join(parts)
+    if x["problems"]:
+        line += " -- " + "; ".join(x["problems"])
+    return line
+
+
+def strike_xchecks(entries: list, pos: dict | None, who: str = "two") -> list[dict]:
+    """The sweep deck against the one-strike deck (benches/strike.cir): at every swept point the
+    worst strike time of each tau_f (the campaign's confirm runs) and, where pos (label -> the
+    one-strike run at the start with tau_f = 100 ps, the compared strike) is given, the start at
+    every point.  Each within STRIKE_AGREE_V; a comparison that cannot be made fails."""
+    out = []
+    tau_pos = round(TAU_F * 1e12)
+    band = (-STRIKE_AGREE_V, STRIKE_AGREE_V)
+
+    def xc(lb, what, sweep, single, detail=""):
+        if sweep is None or single is None:
+            return {"variant": who, "label": lb, "what": what, "ok": False,
+                    "detail": detail or "not measured"}
+        diff = sweep - single
+        return {"variant": who, "label": lb, "what": what, "ratio": diff, "band": band,
+                "ok": band[0] <= diff <= band[1] and math.isfinite(diff),
+                "detail": f"sweep deck {sweep:.4f} V, one-strike deck {single:.4f} V, difference "
+                          f"{diff * 1e3:+.2f} mV{detail}"}
+    for e in entries:
+        lb = e["label"]
+        vals = {}
+        for s in e.get("strikes", []):
+            k = (s.get("td_ps"), s.get("tauf_ps"))
+            if _num(s.get("out_win_v")) and all(isinstance(x, int) for x in k):
+                vals[k] = min(s["out_win_v"], vals.get(k, math.inf))
+        if pos is not None:
+            p = pos.get(lb)
+            out.append(xc(lb, f"start, tau_f {tau_pos} ps", vals.get((0, tau_pos)),
+                          p["out_win_v"] if p and _q_ok(p) and _num(p.get("out_win_v")) else None))
+        if e.get("times") not in ("sweep", "window"):
+            continue
+        conf = {c.get("tauf_ps"): c for c in e.get("confirm", [])}
+        for t in STRIKE_TAUS_PS:
+            what = f"worst strike time, tau_f {t} ps"
+            mine = [(v, k[0]) for k, v in vals.items() if k[1] == t]
+            c = conf.get(t)
+            if not mine or c is None or not _q_ok(c) or not _num(c.get("out_win_v")):
+                out.append(xc(lb, what, None, None, "no one-strike run at the worst strike time"
+                              if mine else "no sweep"))
+                continue
+            worst = min(mine)[0]
+            at = vals.get((c["td_ps"], t))
+            if at is None or at != worst:
+                out.append(xc(lb, what, None, None, f"the one-strike run at td {c['td_ps']} ps is not "
+                                                    "at the sweep's worst strike time"))
+                continue
+            out.append(xc(lb, what, at, c["out_win_v"], f" (td {c['td_ps']} ps)"))
+    return out
+
+
+def strike_xcheck_lines(xs: list[dict]) -> list[str]:
+    return [f"strike cross-check {x['variant']} @ {x['label']}, {x['what']}: {x['detail']} "
+            + (f"({'ok' if x['ok'] else 'OUTSIDE'} +-{STRIKE_AGREE_V * 1e3:g} mV)" if "ratio" in x else "(FAILED)")
+            for x in xs]
+
+
+def _strike_row(out, graded, spec, res, R):
+    d = R.get("two")
+    if d is None or "strike_sweep" not in d:
+        graded("strike_two", [], "V")
+        return
+    entries = [strike_entry(e) for e in d["strike_sweep"]]
+    cands = [(s["out_win_v"], "two", f"{e['label']}, td {s['td_ps']} ps, tau_f {s['tauf_ps']} ps", e["vdd"])
+             for e in d["strike_sweep"] for s in e.get("strikes", [])
+             if _num(s.get("out_win_v"))]
+    tau_pos = round(TAU_F * 1e12)
+    cands += [(s["out_win_v"], "two", f"{s['label']}, td 0 ps, tau_f {tau_pos} ps (one-strike deck)", s["vdd"])
+              for s in d.get("strike_pos", []) if _num(s.get("out_win_v"))]
+    ent = graded("strike_two", cands, "V")
+    problems = [f"{x['label']}: {p}" for x in entries for p in x["problems"]]
+    plan = res.get("strike_plan", {}).get("two")
+    kinds = {e["label"]: e.get("times") for e in d["strike_sweep"]}
+    if plan is not None:
+        problems += [f"{lb}: planned '{k}', {'not run' if lb not in kinds else 'ran ' + repr(kinds[lb])}"
+                     for lb, k in plan.items() if kinds.get(lb) != k]
+    if not any(x["times"] == "sweep" for x in entries):
+        problems.append("no point swept over the strike times")
+    bad_q = [s for v in R for s in R[v].get("strike_pos", []) + R[v].get("strike_neg", [])
+             if not _q_ok(s) or not _num(s.get("out_win_v"))]
+    if bad_q:
+        problems.append(f"{len(bad_q)} one-strike runs did not integrate back to 71 fC within 1 % "
+                        "(or gave no output)")
+    xs = strike_xchecks(d["strike_sweep"], {s["label"]: s for s in d.get("strike_pos", [])})
+    out["strike_xchecks"] = xs
+    bad_x = [x for x in xs if not x["ok"]]
+    if bad_x:
+        problems.append(f"{len(bad_x)} of {len(xs)} sweep/one-strike comparisons failed")
+    out["strike"] = entries
+    if ent is None:
+        out["notes"] += [f"strike: {p}" for p in problems]
+        return
+    n_sw = sum(x["times"] == "sweep" for x in entries)
+    ent["extra"] = (f"lowest winning output of {len(cands)} strikes: tau_f {', '.join(map(str, STRIKE_TAUS_PS))} ps, "
+                    f"td 0-{STRIKE_DELAYS_PS[-1]} ps in {STRIKE_DELAYS_PS[1] - STRIKE_DELAYS_PS[0]} ps steps at "
+                    f"{n_sw} point(s), td 0 at {len(entries) - n_sw}; {STRIKE_WORDING}")
+    ent["strike"] = entries
+    if problems:
+        ent["status"] = "FAIL"
+        out["notes"] += [f"strike: {p}" for p in problems]
+    out["notes"] += [f"strike_two {strike_line(x)}" for x in entries]
+    qs = [s["q_fc"] for e in d["strike_sweep"] for s in e.get("strikes", []) + e.get("confirm", [])
+          if _num(s.get("q_fc"))]
+    qs += [s["q_fc"] for v in R for s in R[v].get("strike_pos", []) + R[v].get("strike_neg", [])
+           if _num(s.get("q_fc"))]
+    if qs:
+        out["notes"].append(f"strike charge integrated back: {min(qs):.3f}-{max(qs):.3f} fC over {len(qs)} strikes "
+                            f"(required {Q_STRIKE*1e15:g} fC +- {Q_TOL*100:g} %)")
+
+
+def strike_fault(r, entries: list, plan: dict | None, source: str) -> dict:
+    """The merged-tails fault against the strike row: caught only when its strikes are complete
+    (as planned), every charge integrated back, the sweep deck agrees with the one-strike deck at
+    its worst strike times (where it fails: the most sensitive check of the deck), and some winning
+    output is under the limit; a broken run catches nothing."""
+    xs = [strike_entry(e) for e in entries]
+    problems = [f"{x['label']}: {p}" for x in xs for p in x["problems"]]
+    kinds = {e["label"]: e.get("times") for e in entries}
+    if plan is not None:
+        problems += [f"{lb}: planned '{k}', not run as such" for lb, k in plan.items() if kinds.get(lb) != k]
+    failing = {}
+    for e in entries:
+        for s in e.get("strikes", []):
+            v = s.get("out_win_v")
+            if _num(v) and not S.passes(r, v, e["vdd"]):
+                failing.setdefault(e["label"], []).append((s.get("tauf_ps"), s.get("td_ps"), v))
+    xc = strike_xchecks(entries, None, "merged tails")
+    bad_x = [x for x in xc if not x["ok"]]
+    if bad_x:
+        problems.append(f"{len(bad_x)} of {len(xc)} sweep/one-strike comparisons failed")
+    caught = bool(failing) and not problems
+    lines = []
+    for x in xs:
+        f = sorted(failing.get(x["label"], []))
+        what = ("fails at " + ", ".join(f"tau_f {t} ps td {d} ps {v:.3f} V" for t, d, v in f)) if f else "passes"
+        lines.append(f"{x['label']} ({plan_words(x['times'])}): {what}")
+    detail = (f"fails the strike row at {len(failing)} of {len(xs)} points run; " + "; ".join(lines)
+              + ("; NOT GRADABLE: " + "; ".join(problems) if problems else ""))
+    return {"fault": "two-path, tail nodes merged" + (" (extracted netlist)" if source == "post-layout" else ""),
+            "row": "strike_two", "caught": caught, "detail": detail,
+            "n_fail": len(failing), "n_points": len(xs), "failing": failing, "xchecks": xc}
 
 
 def _upper(fit: dict) -> float:
@@ -187,7 +405,8 @@ def ok(out: dict) -> bool:
     return (all(r["status"] == "PASS" for r in out["graded"]) and not any(
         n.startswith("bench error") for n in out["notes"]) and all(f["caught"] for f in out["faults"])
         and all(x["ok"] for x in out.get("xchecks", []))
-        and all(x["ok"] for x in out.get("speed_xchecks", [])))
+        and all(x["ok"] for x in out.get("speed_xchecks", []))
+        and all(x["ok"] for x in out.get("strike_xchecks", [])))
 
 
 # ---- speed and clock input: compared rows, never graded ------------------------------------
@@ -407,12 +626,38 @@ def report(out: dict, res: dict, unmet: bool = True) -> str:
     if out.get("xchecks"):
         lines += ["", "Noise cross-checks (transient noise against the impulse-sensitivity estimate, "
                   f"within a factor {XCHECK_FACTOR:g}):", ""] + [f"- {x}" for x in xcheck_lines(out)]
+    lines += strike_md(out)
     if out["notes"]:
         lines += ["", "Notes:", ""] + [f"- {n}" for n in out["notes"]]
     lines += ["", f"Overall: **{'PASS' if ok(out) else 'FAIL'}**", ""]
     if unmet:
         lines += _unmet_md()
     return "\n".join(lines)
+
+
+def strike_md(out: dict, what: str = "") -> list[str]:
+    """Markdown: the strike row per point and tau_f (the start and the worst strike time), then
+    the sweep deck against the one-strike deck."""
+    xs = out.get("strike", [])
+    if not xs:
+        return []
+    L = ["", f"Strike row{what} (two-path, 71 fC positive on vt0, tau_r = tau_f/5; winning output when the "
+         "evaluation half period ends; the lowest over every strike counts, "
+         f"{STRIKE_WORDING}):", "",
+         "| point | strike times | tau_f | at the start (td 0) | worst over the strike times | at td |",
+         "|---|---|---|---|---|---|"]
+    for x in xs:
+        for t, p in x["per_tau"].items():
+            st = "-" if p["start"] is None else f"{p['start']:.4f} V"
+            L.append(f"| {x['label']} | {plan_words(x['times'])} | {t} ps | {st} | "
+                     f"{p['worst']:.4f} V | {p['worst_td']} ps |")
+        if x["problems"]:
+            L.append(f"| {x['label']} | FAILS: {'; '.join(x['problems'])} | | | | |")
+    xs = out.get("strike_xchecks", []) + [x for f in out.get("faults", []) for x in f.get("xchecks", [])]
+    if xs:
+        L += ["", f"Sweep deck against the one-strike deck (within +-{STRIKE_AGREE_V * 1e3:g} mV):", ""]
+        L += [f"- {x}" for x in strike_xcheck_lines(xs)]
+    return L
 
 
 def _unmet_md() -> list[str]:
@@ -438,8 +683,11 @@ def table(out: dict) -> str:
         t = "-" if c["typ"] is None else f"{c['typ']:+.1f} %"
         lines.append(f"compared {c['id']:<30} paper {c['paper']:>8}  typical {t}")
     for f in out["faults"]:
-        lines.append(f"fault {f['fault']}: {'caught' if f['caught'] else 'NOT CAUGHT'} by {f['row']}")
+        lines.append(f"fault {f['fault']}: {'caught' if f['caught'] else 'NOT CAUGHT'} by {f['row']}"
+                     + (f" ({f['detail']})" if f["row"] == "strike_two" else ""))
     lines += xcheck_lines(out)
+    lines += strike_xcheck_lines(out.get("strike_xchecks", []))
+    lines += strike_xcheck_lines([x for f in out["faults"] for x in f.get("xchecks", [])])
     lines += speed_lines(out)
     lines += [f"note: {n}" for n in out["notes"]]
     return "\n".join(lines)
@@ -470,6 +718,13 @@ def side_by_side(out_s: dict, out_p: dict | None) -> str:
         lines.append(f"{'':<11} brief: {r['brief']}")
         if p is not None:
             lines.append(f"{'':<11} worst at: schematic {r['where']}; post-layout {p['where']}")
+    for what, o in (("schematic", out_s), ("post-layout", out_p)):
+        if o is None:
+            continue
+        lines += [f"strike_two {what} {strike_line(x)}" for x in o.get("strike", [])]
+        lines += [f"{what} {x}" for x in strike_xcheck_lines(o.get("strike_xchecks", []))]
+        lines += [f"{what} fault {f['fault']}: {'caught' if f['caught'] else 'NOT CAUGHT'} by {f['row']} "
+                  f"({f['detail']})" for f in o.get("faults", []) if f["row"] == "strike_two"]
     lines += speed_lines(out_s, "schematic ")
     if out_p is not None:
         lines += speed_lines(out_p, "post-layout ")
@@ -482,6 +737,8 @@ def ok_both(out_s: dict, out_p: dict | None) -> bool:
                           and not any(n.startswith("bench error") for n in out_p["notes"])
                           and all(x["ok"] for x in out_p.get("xchecks", []))
                           and all(x["ok"] for x in out_p.get("speed_xchecks", []))
+                          and all(x["ok"] for x in out_p.get("strike_xchecks", []))
+                          and all(f["caught"] for f in out_p.get("faults", []))
                           and all(x["ok"] for x in clock_xchecks(out_s, out_p)))
 
 
@@ -502,7 +759,8 @@ def report_post(out_s: dict, out_p: dict, res_s: dict, res_p: dict, signoff: dic
     lines = [report(out_s, res_s, unmet=False).replace("Overall:", "Schematic overall:"), "",
              "## Post-layout (Magic extraction of the signed-off layouts)", "",
              f"Campaign of {res_p['date']}, {res_p['form']} form, {res_p['runtime_s']:.0f} s wall on "
-             f"{res_p['workers']} workers; the planted faults are schematic edits and run there only.", "",
+             f"{res_p['workers']} workers; the mis-sized input device is a schematic edit and runs there "
+             "only, the merged tails are also tied on the extracted two-path netlist.", "",
              "| row | brief | frozen | schematic worst | post-layout worst | where (post-layout) | status |",
              "|---|---|---|---|---|---|---|"]
     post = {r["id"]: r for r in out_p["graded"]}
@@ -515,6 +773,11 @@ def report_post(out_s: dict, out_p: dict, res_s: dict, res_p: dict, signoff: dic
         lines += ["", "Post-layout notes:", ""] + [f"- {n}" for n in out_p["notes"]]
     if out_p.get("xchecks"):
         lines += ["", "Post-layout noise cross-checks:", ""] + [f"- {x}" for x in xcheck_lines(out_p)]
+    lines += strike_md(out_p, " post-layout")
+    if out_p.get("faults"):
+        lines += ["", "Post-layout planted faults (must be caught):", ""]
+        lines += [f"- {f['fault']} -> {f['row']}: {'caught' if f['caught'] else 'NOT CAUGHT'} ({f['detail']})"
+                  for f in out_p["faults"]]
     lines += speed_side_md(out_s, out_p)
     lines += ["", "## Sign-off per variant", "",
               "| variant | area (um^2) | DRC violations (full deck, no density) | LVS | separation (um, pair: distance) | extracted caps | devices vs schematic |",

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 from .. import spec as S  # noqa: E402
 from . import check as C  # noqa: E402
-from .benches import Q_STRIKE, TAU_F  # noqa: E402
+from .benches import Q_STRIKE, STRIKE_AGREE_V, STRIKE_DELAYS_PS, STRIKE_TAUS_PS, TAU_F  # noqa: E402
 from .fit import phi_cdf  # noqa: E402
 from .noisepoint import interval_halfwidth  # noqa: E402
 
@@ -457,20 +457,43 @@ def _markdown(res, v, d, own, chk, pngs, spec, post=None, res_post=None):
             L.append(f"| {t['label']} | {t['vos_mv']:+.3f} |")
     if "offset" in pngs:
         L += ["", f"![offset](datasheet-{v}-offset.png)"]
+    taus = " and ".join(f"{t} ps" for t in STRIKE_TAUS_PS)
+    swept = [x["label"] for x in chk.get("strike", []) if x["times"] == "sweep"]
+    swept = ", ".join(swept) if swept else "none in this campaign: the row then fails"
     L += ["", "## Single-event strike on tail node vt0", "",
           f"ngspice EXP current source as a double exponential, Q = {Q_STRIKE*1e15:g} fC, "
-          f"tau_f = {TAU_F*1e12:g} ps, tau_r = tau_f/5 = {TAU_F*1e12/5:g} ps, injected at the middle of the "
-          "rising clock edge of the second evaluation into vt0 (one of the paths).  tau_r = tau_f/5 is "
+          f"tau_r = tau_f/5, injected into vt0 (one of the paths) in the second evaluation; 1 mV input "
+          "(OUTP wins), output read when the evaluation half period ends (6.95 ns).  tau_r = tau_f/5 is "
           "the ratio Wrobel et al. (IEEE TNS 61(4), 2014) showed keeps the double exponential accurate, "
           "as the paper used.  The double-exponential form itself is Messenger's (IEEE TNS 1982): a fast "
           "rise for the prompt drift collection and a slower fall, tau_f, for the collection that "
-          "follows.  tau_f = 100 ps is a collection time of the order of 100 ps for a bulk junction, "
-          "and it is long against the preamplifier's integration (t_int 50-120 ps in the noise table), "
-          "so the struck tail stays raised for the whole integration: the harder case for this "
-          "circuit.  The bench integrates the source current through a 0 V sense source back "
-          "to the charge and fails unless it is 71 fC within 1 %.  Output read at the end of the "
-          "evaluation half period (6.95 ns), 1 mV input (OUTP wins).  PSP has no junction breakdown: "
+          "follows.  The bench integrates each strike's source current through its 0 V sense source back "
+          "to the charge and fails unless it is 71 fC within 1 %.  PSP has no junction breakdown: "
           "vt0 voltages are not physical.", "",
+          f"**The strike row (two-path) is graded at tau_f = {taus}**, at the start of the evaluation "
+          "(the middle of the rising clock edge: the brief's case) at every corner measured, and where "
+          f"the campaign sweeps ({swept}; ss/1.08 V/-55 C in the CI forms, every corner in the full "
+          "form) at the "
+          f"{len(STRIKE_DELAYS_PS)} strike times td = {STRIKE_DELAYS_PS[0]}, {STRIKE_DELAYS_PS[1]}, ..., "
+          f"{STRIKE_DELAYS_PS[-1]} ps after the start.  The lowest winning output over all of them counts: "
+          f"this is {C.STRIKE_WORDING}.  Later strikes matter because the tail resets are gated by the "
+          "preamplifier drains and stay on for the first 100-200 ps of the evaluation, shunting a strike "
+          "at the start.  The sweep runs one struck copy per strike beside one unstruck reference in one "
+          "transient (benches/strike_sweep.cir); its figure is checked against the one-strike deck "
+          "(benches/strike.cir) at the worst strike time of each tau_f and at the start with "
+          f"tau_f = {TAU_F*1e12:g} ps, within {STRIKE_AGREE_V*1e3:g} mV."]
+    ent = [x for x in chk.get("strike", [])] if v == "two" else []
+    if ent:
+        L += ["", "| corner | strike times | tau_f | at the start (td 0) | worst over the strike times | at td |",
+              "|---|---|---|---|---|---|"]
+        for x in ent:
+            for t, p in x["per_tau"].items():
+                st = "-" if p["start"] is None else f"{p['start']:.4f} V"
+                L.append(f"| {x['label']} | {C.plan_words(x['times'])} | {t} ps | {st} | "
+                         f"{p['worst']:.4f} V | {p['worst_td']} ps |")
+    L += ["", f"One strike at the start with tau_f = {TAU_F*1e12:g} ps (tau_r = {TAU_F*1e12/5:g} ps; "
+          "benches/strike.cir), every variant: the compared strikes (swing gain, gain loss) and, for the "
+          "two-path, the one-strike check of the sweep deck.", "",
           "| corner | Q integrated (fC) | struck OUTP (V) | struck OUTM (V) | drain CM drop struck / normal (V) |",
           "|---|---|---|---|---|"]
     for s in d["strike_pos"]:
