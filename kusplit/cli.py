@@ -71,6 +71,11 @@ def cmd_bench(a) -> int:
         return 1 if bad else 0
     from .sim import campaign
     form = "full" if a.full else ("post" if post else "short")
+    if getattr(a, "noise_every_variant", False):
+        if form != "post":
+            print("kusplit: --noise-every-variant goes with --post-layout (and not --full)", file=sys.stderr)
+            return 2
+        form = "post-all"
     print(f"characterisation campaign, {form} form, "
           f"{'post-layout (extracted)' if netlists is not None else 'schematic'} netlists, "
           f"{a.workers or 'all'} workers (each ngspice single-threaded)")
@@ -292,6 +297,8 @@ def main(argv=None) -> int:
                    help="results folder (default build/bench, build/bench_pex with --post-layout)")
     s.add_argument("--post-layout", action="store_true",
                    help="characterise the extracted layouts (run `kusplit signoff` first)")
+    s.add_argument("--noise-every-variant", action="store_true",
+                   help="with --post-layout: transient noise at the CI form's points for every variant")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=cmd_bench)
     s = sub.add_parser("check", help="hold the measured figures against the frozen table")

@@ -69,26 +69,41 @@ def table(spec: dict) -> str:
     return "\n".join(out)
 
 
+PLANTED = ("mn1_finger", "mn1_half", "merged")      # planted faults of the campaign (kusplit.sim)
+
+
 def unmet(path: Path = UNMET_FILE) -> list[dict]:
-    """The one list of graded figures not yet met (spec/unmet.yaml)."""
+    """The one list of what is not yet met (spec/unmet.yaml): graded figures (`row`, `netlist`)
+    and planted faults the checks do not catch (`fault`)."""
     data = yaml.safe_load(Path(path).read_text()) or {}
     rows = data.get("unmet") or []
     for e in rows:
-        for key in ("row", "netlist", "measured"):
+        if ("row" in e) == ("fault" in e):
+            raise SpecError(f"spec/unmet.yaml: an entry names a 'row' or a 'fault', one of them: {e}")
+        for key in (("row", "netlist") if "row" in e else ("fault",)) + ("measured",):
             if not e.get(key):
                 raise SpecError(f"spec/unmet.yaml: an entry lacks '{key}': {e}")
+        if "fault" in e:
+            if e["fault"] not in PLANTED:
+                raise SpecError(f"spec/unmet.yaml: '{e['fault']}' is not a planted fault ({', '.join(PLANTED)})")
+            continue
         if e["row"] not in GRADED_IDS:
             raise SpecError(f"spec/unmet.yaml: '{e['row']}' is not a graded row")
         if e["netlist"] not in NETLISTS:
             raise SpecError(f"spec/unmet.yaml: netlist must be one of {NETLISTS}, not '{e['netlist']}'")
-    keys = [(e["row"], e["netlist"]) for e in rows]
+    keys = [(e["row"], e["netlist"]) if "row" in e else ("fault", e["fault"]) for e in rows]
     if len(set(keys)) != len(keys):
-        raise SpecError("spec/unmet.yaml: a row and netlist appear twice")
+        raise SpecError("spec/unmet.yaml: an entry appears twice")
     return rows
 
 
 def is_unmet(rid: str, netlist: str, path: Path = UNMET_FILE) -> bool:
-    return any(e["row"] == rid and e["netlist"] == netlist for e in unmet(path))
+    return any(e.get("row") == rid and e.get("netlist") == netlist for e in unmet(path))
+
+
+def is_unmet_fault(fid: str, path: Path = UNMET_FILE) -> bool:
+    """A planted fault listed as not (yet) caught: its test asserts it still escapes."""
+    return any(e.get("fault") == fid for e in unmet(path))
 
 
 def unmet_table(path: Path = UNMET_FILE) -> str:
@@ -97,5 +112,8 @@ def unmet_table(path: Path = UNMET_FILE) -> str:
         return "figures not yet met: none"
     out = [f"figures not yet met ({len(rows)}, spec/unmet.yaml):"]
     for e in rows:
-        out.append(f"  {e['row']:<10} {e['netlist']:<11} {e['measured']}")
+        if "fault" in e:
+            out.append(f"  {'fault':<10} {e['fault']:<11} {e['measured']}")
+        else:
+            out.append(f"  {e['row']:<10} {e['netlist']:<11} {e['measured']}")
     return "\n".join(out)

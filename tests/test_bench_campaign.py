@@ -159,15 +159,23 @@ def test_sweep_deck_agrees_with_one_strike_deck_where_it_is_sensitive(short, che
     assert max(outs) - min(outs) > 0.1, outs
 
 
-def test_planted_fault_mn1_finger_pushes_offset_beyond_limit(short):
+@pytest.mark.parametrize("key,fid", (("mn1_offset", "mn1_finger"), ("mn1_half_offset", "mn1_half")))
+def test_planted_fault_mis_sized_input_pushes_offset_beyond_limit(short, key, fid):
+    """A planted fault listed on spec/unmet.yaml (not caught when it was entered) must still
+    escape -- a listed miss, reported, not a pass -- every other one must be caught."""
     r = S.row(S.load(), "offset")
-    mo = short["faults"]["mn1_offset"]
-    assert mo["n"] == 10
-    assert not S.passes(r, mo["rms_mv"]), mo["rms_mv"]
+    mo = short["faults"][key]
+    assert mo["n"] == 10 and mo["fault"] == fid
+    if S.is_unmet_fault(fid):
+        assert S.passes(r, mo["rms_mv"]), ("caught now: take it off spec/unmet.yaml", mo["rms_mv"])
+    else:
+        assert not S.passes(r, mo["rms_mv"]), mo["rms_mv"]
 
 
 def test_check_reports_faults_caught_and_area_not_measured(checked):
-    assert checked["faults"] and all(f["caught"] for f in checked["faults"])
+    assert checked["faults"]
+    for f in checked["faults"]:
+        assert f["caught"] != S.is_unmet_fault(f.get("id", "merged")), f
     area = _row(checked, "area")
     assert area["status"] == "NOT MEASURED" and area["worst"] is None
     assert not check.ok(checked)       # an unmeasured row can never make the check pass

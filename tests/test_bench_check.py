@@ -118,3 +118,7 @@ def test_fault_netlists_differ_where_intended():
     good = netlist("two").splitlines()
     diff = [(a, b) for a, b in zip(good, mis) if a != b]
     assert len(diff) == 1 and diff[0][0].startswith("XMN1_0 ")
+    half = netlist("two", "mn1_half").splitlines()
+    diff = [(a, b) for a, b in zip(good, half) if a != b]
+    assert len(diff) == 1 and diff[0][0].startswith("XMN1_0 ")
+    assert "w=2u" in diff[0][1] and "ng=2" in diff[0][1] and "w=4u" in diff[0][0] and "ng=4" in diff[0][0]

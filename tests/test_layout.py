@@ -41,6 +41,24 @@ def test_only_kit_lv_mos_cells(gds):
     assert all(n == "kusplit_four" or n.startswith(("nmos_", "pmos_")) for n in names), names
 
 
+@pytest.mark.parametrize("w_um", (0.15, 0.225, 0.375, 1.0))
+def test_every_source_drain_strip_contacted(w_um):
+    """Each source/drain strip of a unit has a contact, whether the kit PCell drew it or the unit
+    did: the PCell draws none at 0.225 um (the four-path's tail-reset halves), and DRC does not
+    see the open terminals."""
+    from kusplit.circuit.netlist import Device
+    from kusplit.layout.devices import single
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    u = single(Device("M", "D", "G", "VSS", "VSS", T.NMOS, w_um, 0.13, 1)).geometry(ly, "VSS")
+    cont = db.Region(u.cell.begin_shapes_rec(ly.layer(*T.CONT)))
+    for ld, b in u.shapes:
+        if ld == T.CONT:
+            cont.insert(b.to_itype(T.DBU))
+    for m in u.geo["m1"]:
+        assert not cont.interacting(db.Region(m.to_itype(T.DBU))).is_empty(), (w_um, m)
+
+
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_separation_rule(gds, variant):
     ok, dist, counts = separation.check(str(gds[variant]), DEFAULT_SEP, quiet=True)

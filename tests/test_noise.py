@@ -32,8 +32,8 @@ def test_every_device_with_distinct_drain_and_source_is_noisy():
     devs = M.devices(B.netlist("two"), "two")
     names = {d.name for d in devs}
     assert "MCT_0" not in names and "MCT_1" not in names          # MOS capacitors: d = s
-    assert {"MN1_0", "MN2_1", "MP3", "MP6", "MP9", "MN10", "MN14", "MN14B", "MN12", "MN5R_1B"} <= names
-    assert len(devs) == 22
+    assert {"MN1_0", "MN2_1", "MP3", "MP6", "MP9", "MN10", "MN14", "MN14B", "MN12", "MN12B", "MN13B", "MN5R_1B"} <= names
+    assert len(devs) == 24
     assert {d.group for d in devs if d.name.startswith("MN1_")} == {"input pair"}
     M.check_sizes()
 

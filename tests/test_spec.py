@@ -63,7 +63,7 @@ def test_spec_prints_brief_beside_frozen(capsys):
 
 def test_unmet_list_is_one_list_of_graded_rows(tmp_path):
     rows = spec.unmet()
-    assert all(r["row"] in spec.GRADED_IDS and r["netlist"] in spec.NETLISTS for r in rows)
+    assert all(r["row"] in spec.GRADED_IDS and r["netlist"] in spec.NETLISTS for r in rows if "row" in r)
     assert "figures not yet met" in spec.unmet_table()
     for bad in ("unmet:\n  - {row: speed, netlist: schematic, measured: x}\n",
                 "unmet:\n  - {row: noise, netlist: layout, measured: x}\n",
@@ -71,6 +71,22 @@ def test_unmet_list_is_one_list_of_graded_rows(tmp_path):
                 "unmet:\n  - {row: noise, netlist: schematic, measured: x}\n"
                 "  - {row: noise, netlist: schematic, measured: y}\n"):
         f = tmp_path / "u.yaml"
+        f.write_text(bad)
+        with pytest.raises(spec.SpecError):
+            spec.unmet(f)
+
+
+def test_unmet_list_holds_planted_faults(tmp_path):
+    """A planted fault the checks do not catch is on the same list, by its id; an entry names a
+    row or a fault (not both), an unknown fault is refused, and none appears twice."""
+    f = tmp_path / "u.yaml"
+    f.write_text("unmet:\n  - {fault: mn1_finger, measured: 8 mV}\n")
+    assert spec.is_unmet_fault("mn1_finger", f) and not spec.is_unmet_fault("mn1_half", f)
+    assert "mn1_finger" in spec.unmet_table(f)
+    for bad in ("unmet:\n  - {fault: nokit, measured: x}\n",
+                "unmet:\n  - {fault: mn1_finger}\n",
+                "unmet:\n  - {fault: mn1_finger, row: offset, netlist: schematic, measured: x}\n",
+                "unmet:\n  - {fault: mn1_finger, measured: x}\n  - {fault: mn1_finger, measured: y}\n"):
         f.write_text(bad)
         with pytest.raises(spec.SpecError):
             spec.unmet(f)

@@ -92,9 +92,12 @@ def devices(variant: str = "unhardened", split: str = "slice", sizing: dict = SI
         # equaliser in two parallel halves, one gated by each drain (on while either is high)
         half(dev("MN14", "MLEQ", "XP", "DIM", "XM", "VSS")),
         half(dev("MN14B", "MLEQ", "XM", "DIP", "XP", "VSS")),
-        # each output held low by the drain of its own side: released as its pull-up turns on
-        dev("MN12", "MLR", "OUTP", "DIM", "VSS", "VSS"),
-        dev("MN13", "MLR", "OUTM", "DIP", "VSS", "VSS"),
+        # each output reset in two parallel halves, one gated by each drain (released once both
+        # drains have fallen; the drains' coupling onto the outputs common mode)
+        half(dev("MN12", "MLR", "OUTP", "DIM", "VSS", "VSS")),
+        half(dev("MN12B", "MLR", "OUTP", "DIP", "VSS", "VSS")),
+        half(dev("MN13", "MLR", "OUTM", "DIP", "VSS", "VSS")),
+        half(dev("MN13B", "MLR", "OUTM", "DIM", "VSS", "VSS")),
     ]
     return out
 

@@ -41,20 +41,27 @@ SIZING = {
                  "large margin; small so its drain and Miller capacitance stay a minor part of Cp.  "
                  "(0.6 um saves about 1.6 fJ on a fixed extracted layout, but the routing it led to "
                  "cost more than that on the four-path layout: kept at 1 um.)"),
-    "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 1.0, 0.3, True,
+    "M5": Size("tail switch M5 (gate CLK)", kit.NMOS, 1.5, 0.3, True,
                "A current limiter, not a switch: the pair integrates with the tail current it "
-               "passes (I_t 70-213 uA over the corners of the hand analysis, docs/hand-analysis.md "
-               "sections 1 and 9), in moderate inversion (gm/Id 11-14 at I_t/2 per side instead of "
-               "6-8 with the 2 um / 0.13 um switch, whose tail "
-               "followed the capacitor at Vs = 0.1-0.2 V), for longer before the latch takes over.  "
-               "Extracted two-path layout at ff/1.2 V/125 C: impulse-sensitivity noise estimate "
-               "0.78 -> 0.60 mV, energy at ff/1.32 V/125 C 154.5 -> 151.5 fJ, struck output at "
-               "ss/1.08 V/-55 C 1.07 -> 0.96 V (limit 0.81 V).  W/L 0.8/0.3 gave 0.58 mV but 0.80 V "
-               "struck (too little margin); L 0.5-0.7 limits harder but widens the tail row beyond "
-               "the four-path layout's 400 um^2.  A quarter (0.25 um) is above W_min."),
-    "M5R": Size("tail capacitor reset (two halves, gates DIM and DIP)", kit.NMOS, 1.2, 0.13, True,
+               "passes, in moderate inversion, for longer before the latch takes over "
+               "(docs/hand-analysis.md sections 1 and 9; 2 um / 0.13 um gave 0.78 mV where 1 um / 0.3 um "
+               "gave 0.60 mV, noise estimate, extracted two-path at ff/1.2 V/125 C).  1.5 um with "
+               "the drain-gated resets (section 10): the output resets release only once both "
+               "drains are below the NMOS threshold, so the surviving slice of a struck two-path "
+               "comparator must pull the drains further and faster at ss/1.08 V/-55 C.  Measured "
+               "on the extracted two-path layout with the drain-gated resets (C_t 14 um, M5R 1.8 um): "
+               "lowest struck output over the sweep 0.781 V with 1 um (and M5R 1.2 um), 0.899 V with "
+               "1.5 um, and 0.841 V with 2 um (M5R 1.2 um), whose noise was 0.509 mV [0.442, 0.593] "
+               "at ff/1.2 V/125 C against 0.440 [0.383, 0.512] with 1.5 um.  A quarter (0.375 um) "
+               "is above W_min."),
+    "M5R": Size("tail capacitor reset (two halves, gates DIM and DIP)", kit.NMOS, 1.8, 0.13, True,
                 "Empties C_tail to VSS in the reset half period, gated by the preamplifier drains "
-                "(high all through the reset).  Two halves per path, one on each drain: a half on "
+                "(high all through the reset).  1.8 um (1.2 um at first): drain-gated, the resets "
+                "stay on for the first 100-200 ps of the evaluation and shunt a strike there to "
+                "ground; on the extracted two-path layout (M5 1 um, C_t 14 um) the lowest struck output over "
+                "the sweep at ss/1.08 V/-55 C was 0.764 V with 1.8 um and 0.841 V with 2.4 um (0.912 V "
+                "with 4.8 um at C_t 12 um), each 0.6 um costing about 2.5-3.5 fJ of gate charge on the "
+                "drains at ff/1.32 V/125 C; 1.8 um with M5 1.5 um is the balance kept.  Two halves per path, one on each drain: a half on "
                 "one drain alone carried a struck quarter tail's rise (to about 5 V, PSP has no "
                 "breakdown) through its gate capacitance onto that drain, 45 mV against the 1 mV "
                 "input, and flipped the struck four-path decision at ss/1.08 V/-55 C (schematic); "
@@ -62,18 +69,18 @@ SIZING = {
                 "quarter path is 0.15 um, the kit's minimum width.  Drain-gated, the resets stay on "
                 "for the first 100-200 ps of the evaluation and carry part of a strike's charge to "
                 "ground (docs/hand-analysis.md section 10).", halves=True),
-    "CT": Size("tail MOS capacitor (NMOS, gate VDD, n+ channel on the tail)", kit.NMOS, 12.0, 2.0, True,
+    "CT": Size("tail MOS capacitor (NMOS, gate VDD, n+ channel on the tail)", kit.NMOS, 14.0, 2.0, True,
                "Sets the drain drop: C_tail*V_s,final = 2*Cp*dV_CM.  Sized so that ONE surviving half "
-               "still pulls the drains past the latch turn-on within the half period at "
-               "ss/1.08 V/-55 C, struck at the harder tau_f and at the worst time of the first 600 ps "
-               "of the evaluation: the drain-gated tail resets stay on for the first 100-200 ps and "
-               "take part of the surviving path's charge, so 10 um (enough with clocked resets: "
-               "0.96 V extracted) gave 0.78 V with the landed extracted network and 12 um 0.97 V "
-               "(docs/hand-analysis.md section 10).  NMOS "
+               "still pulls the drains past the latch turn-on and the drain-gated output resets' "
+               "release (the NMOS threshold) within the half period at ss/1.08 V/-55 C, struck at the "
+               "harder tau_f and at the worst time of the first 600 ps of the evaluation.  Measured on "
+               "the extracted two-path layout with the drain-gated resets (M5 1.5 um, M5R 1.8 um): "
+               "lowest struck output 0.767 V with 12 um, 0.899 V with 14 um, for 1.4 fJ more at "
+               "ff/1.32 V/125 C (10 um had been enough with clocked resets: 0.96 V).  NMOS "
                "inversion capacitor: linear over the tail's 0-0.4 V (a PMOS with p+ on the tail gives "
                "3-11 fF per 4 um^2 there) and the tail then carries only n+ diffusion, which can only "
-               "be pulled down (docs/hand-analysis.md).  Drawn in 3 um fingers (one finger per path "
-               "in the four-path variant).", 3.0),
+               "be pulled down (docs/hand-analysis.md).  Drawn in 3.5 um fingers (one finger per path "
+               "in the four-path variant).", 3.5),
     # --- latch ------------------------------------------------------------------------
     "MLIN": Size("latch input PMOS (gates on preamp drains)", kit.PMOS, 2.0, 0.13, False,
                  "Turns on as the drains fall; its gate is part of Cp.  4 um gave more Cp (noise) but "
@@ -98,13 +105,17 @@ SIZING = {
                  "input PMOS turn on.  It only has to equalise a few fF in the 2 ns reset; its gates "
                  "load the drains (0.15 um halves broke Metal1 spacing M1.b at the gate contacts).",
                  halves=True),
-    "MLR": Size("latch output reset NMOS (gate: the drain of its own side)", kit.NMOS, 0.3, 0.13, False,
+    "MLR": Size("latch output reset NMOS (two halves per output, gates DIM and DIP)", kit.NMOS, 0.3, 0.13, False,
                 "Holds the outputs at VSS during reset: empties about 10 fF in far less than the 2 ns "
-                "reset half period even at ss/1.08 V/-55 C.  OUTP's reset is gated by DIM, the drain "
-                "whose fall turns on OUTP's pull-up (MP6): the output is released as its pull-up "
-                "starts, and the other output stays held while its drain is the higher one (gated "
-                "by the other side's drain it would fight the decision).  0.3 um: its gate loads "
-                "a drain and its drain the output, both charged every cycle."),
+                "reset half period even at ss/1.08 V/-55 C.  Two 0.15 um halves per output, one on "
+                "each drain, released once both drains have fallen below the NMOS threshold.  One "
+                "reset per output on the drain of its own side (released as that side's pull-up "
+                "starts) was measured first: on the extracted two-path layout at ss/1.08 V/-55 C the "
+                "falling drain coupled onto its own output through the reset's gate and the latch "
+                "nodes kept 40 mV of the last decision, and the unstruck comparator did not decide "
+                "within the half period (0.55 V on both outputs); with a halve on each drain the "
+                "coupling is common mode and it decides (1.08 V) (docs/hand-analysis.md section 10).  "
+                "0.15 um is the kit's minimum width.", halves=True),
 }
 
 

@@ -24,8 +24,9 @@ four-path variants they and the tail switch take a row of their own between the 
 pair, the DIM half at its left end and the DIP half at its right end; the unhardened lower half
 holds one half (DIM) at the end of its tail row, the upper half its image (DIP).  latchP/2 holds
 one half of every latch PMOS and of the drain resets; latchN, centred on O and point symmetric in
-itself, holds the latch NMOS, the output resets and the equaliser halves (gated by DIM on the
-left, their images gated by DIP on the right).
+itself, holds the latch NMOS pair, the equaliser halves beside it and the four output-reset
+halves at its ends: the devices gated by DIM (MN14; MN12 and MN13B in one PCell) on the left,
+their images gated by DIP on the right (place.latch_n_group).
 """
 from __future__ import annotations
 
@@ -49,14 +50,15 @@ PROBED = ("DIP", "DIM", "XP", "XM")
 FAULTS = ("caps_inside", "missize")
 PAIRS = (("INP", "INN"), ("DIM", "DIP"), ("XP", "XM"), ("OUTP", "OUTM"))
 # cluster orders the router tries (0: the largest clusters first; others reshuffled); the routing
-# with the least estimated weighted capacitance is kept (it tracks the extracted energy: about
-# 115 fJ + 1 fJ per unit of cost at ff/1.32 V/125 C, two-path).  Each order is followed by the
-# router's rip-up-and-reroute pass.  Over the first 16 orders the extracted energy at
-# ff/1.32 V/125 C spread over 144-156 fJ (two-path; order 4 does not route it), 148-173 fJ
-# (unhardened; not order 13) and 156-170 fJ (four-path; not orders 0, 10, 11).  Order 2 had the
-# least cost in the two-path variant, order 1 the second least in the four-path and the fifth in
-# the unhardened one.
-ROUTE_SEEDS = (1, 2)
+# with the least estimated weighted capacitance is kept (it tracks the extracted energy: over 16
+# orders, r = 0.8-0.9, about 1 fJ per unit of cost at ff/1.32 V/125 C, two-path).  Each order is
+# followed by the router's rip-up-and-reroute pass.  For the layout with the four output-reset
+# halves the costs of the first 64 orders were 35.6-46 (two-path; orders 19, 25, 50 do not route
+# it), 42.9-63 (four-path) and 44.7-55 (unhardened); of the cheapest six to eight per variant,
+# extracted, order 7 gave the two-path its least energy (153.4 fJ, against 153.4-156.9), order 27
+# the four-path (165.4 fJ, 165.4-168.6) and order 33 the unhardened one (160.7 fJ, 160.7-164.7),
+# and each is the cheapest of the three for its own variant.
+ROUTE_SEEDS = (7, 27, 33)
 # the image of path k under the block's point symmetry (rotation by 180 degrees)
 PATH_IMAGE = {1: {0: 0}, 2: {0: 1, 1: 0}, 4: {0: 3, 1: 2, 2: 1, 3: 0}}
 

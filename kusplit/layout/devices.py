@@ -134,6 +134,8 @@ def pcell(ly: db.Layout, model: str, w: float, l: float, ng: int):
     geo["m1"].sort(key=lambda b: b.left)
     if len(geo["poly"]) != ng or len(geo["m1"]) != ng + 1:
         raise RuntimeError(f"unexpected PCell geometry for {params}: {len(geo['poly'])} gates, {len(geo['m1'])} strips")
+    cont = db.Region(st.begin_shapes_rec(ly.layer(*T.CONT)))
+    geo["bare"] = [i for i, m in enumerate(geo["m1"]) if cont.interacting(db.Region(m.to_itype(ly.dbu))).is_empty()]
     _PCELLS[key] = (st, geo, ly)       # the layout is kept: a new one may reuse its id
     return st, geo
 
@@ -262,6 +264,7 @@ class Unit:
                 else:
                     by1 = self.pbot - gap
                     by0 = by1 - BAR
+                xc = self._clear_landing(xc, (by0 + by1) / 2, bus_net)
                 for i in idx:
                     p = g["poly"][i]
                     if side == "top" and gap:
@@ -316,6 +319,8 @@ class Unit:
                     add(T.METAL1, cx - PAD / 2, yc - PAD / 2, cx + PAD / 2, yc + PAD / 2)
                 add(T.VIA1, cx - 0.095, yc - 0.095, cx + 0.095, yc + 0.095)
                 terms.append(Term(net, cx, yc))
+        for i in g["bare"]:
+            shapes += self._strip_contacts(g["m1"][i])
         if self.rot:      # 180 degrees about the Activ centre (the kit PCell is point symmetric)
             aw, ah = self.aw, self.ah
             shapes = [(ld, db.DBox(aw - b.right, ah - b.top, aw - b.left, ah - b.bottom)) for ld, b in shapes]
@@ -328,6 +333,46 @@ class Unit:
         self.ext = {"activ": db.DBox(0, 0, self.aw, self.ah), "poly": _bb(polys), "m1": _bb(m1),
                     "gate": db.DBox(g["poly"][0].left, 0, g["poly"][-1].right, self.ah)}
         return self
+
+    def _strip_contacts(self, m: db.DBox) -> list:
+        """Contacts for a source/drain strip the PCell left without any: the kit's nmos/pmos
+        PCell draws none at widths between 0.15 and 0.3 um that are an odd multiple of 5 nm
+        (0.225 um: both terminals open, which DRC does not see and LVS does).  They go where the
+        PCell puts its own at the neighbouring widths: a column on the strip, Cnt.c inside the
+        Activ, with Metal1 end caps of 0.05 um (M1.c1)."""
+        n = max(1, int((self.ah - 2 * T.CNT_ACT_ENC - T.CNT) / (T.CNT + T.CNT_SPACE) + 1e-6) + 1)
+        span = n * T.CNT + (n - 1) * T.CNT_SPACE
+        y0 = T.snap((self.ah - span) / 2)
+        out = [(T.CONT, db.DBox(m.left, y0 + j * (T.CNT + T.CNT_SPACE), m.right,
+                                y0 + j * (T.CNT + T.CNT_SPACE) + T.CNT)) for j in range(n)]
+        out.append((T.METAL1, db.DBox(m.left, y0 - T.M1_CNT_ENDCAP, m.right, y0 + span + T.M1_CNT_ENDCAP)))
+        return out
+
+    def _landing(self, i: int) -> db.DBox:
+        """The Metal1 under the Via1 landing of strip i (a strip that is neither supply nor bus)."""
+        m = self.geo["m1"][i]
+        cx, yc = (m.left + m.right) / 2, T.snap(self.ah / 2)
+        hw, hh = (0.105, 0.225) if self.ah >= 0.45 else (PAD / 2, PAD / 2)
+        return db.DBox(cx - hw, yc - hh, cx + hw, yc + hh)
+
+    def _clear_landing(self, xc: float, yc: float, bus_net) -> float:
+        """A gate contact beside the Activ moved outwards, if need be, so that its Metal1 pad
+        keeps M1.b (0.18, measured corner to corner) from the landing pad of the strip next to
+        it: at 0.15 um the poly ends low enough that the corners of the two pads come within
+        0.17 um at the usual 0.30 um offset."""
+        if 0 <= xc <= self.aw:
+            return xc
+        i = 0 if xc < 0 else len(self.strips) - 1
+        if self.strips[i] in (self.supply, bus_net):
+            return xc
+        lb = self._landing(i)
+        dy = max(0.0, yc - PAD / 2 - lb.top, lb.bottom - (yc + PAD / 2))
+        if dy >= T.M1_S:
+            return xc
+        dx = T.snap_up((T.M1_S ** 2 - dy ** 2) ** 0.5 + 0.001)
+        if xc < 0:
+            return min(xc, T.snap_down(lb.left - dx - PAD / 2))
+        return max(xc, T.snap_up(lb.right + dx + PAD / 2))
 
     def need(self) -> db.DBox:
         """Box the inner edge of the tap ring must stay outside of (local frame)."""

@@ -295,9 +295,10 @@ def pair_cell(d, a_name, b_name, supply, flip=False, src_bus=None, bus_right="ri
     a, b = d[a_name], d[b_name]
     fw = a.w_um / a.ng
     pair = abba(a, b, flip, drop2=True, src_bus=src_bus, gate_mid=True)
-    if src_bus:      # the source bus terminal near the tail's switches (right, left, middle)
-        ns = pair.strips.count(pair.strips[0])
-        pair.bus_k = {"right": ns - 2, "left": 1}.get(bus_right, ns // 2 - 1)
+    if src_bus:      # the source bus terminal near the tail's switches (right, left, middle,
+        ns = pair.strips.count(pair.strips[0])      # centre: the centre strip when ns is odd)
+        centre = ns // 2 if ns % 2 else ns // 2 - 1
+        pair.bus_k = {"right": ns - 2, "left": 1, "centre": centre}.get(bus_right, ns // 2 - 1)
     if src_join:
         pair.join = {a.s: src_join}
     return Cell([dummy(a.model, fw, a.l_um, supply, drop2=True), pair,
@@ -339,7 +340,13 @@ def path_group(devs, k: int, cap_finger: float, fault_cap=None, reset_row=False)
     right of it).
     fault_cap: an extra unit drawn next to the capacitor (planted fault)."""
     d = _by_name(devs)
-    pair = pair_cell(d, f"MN1_{k}", f"MN2_{k}", "VSS", src_bus="bot", bus_right="mid", src_join=f"tail{k}")
+    # the common source's terminal on the pair's axis where the path is not its own image (two-
+    # and four-path): VS0 to DIM/DIP extracted 0.63/0.63 fF (two-path) and 0.34/0.31 fF
+    # (four-path), against 0.62/0.64 and 0.42/0.31 one source strip to the left.  The unhardened
+    # path is its own image, so its VS0 couples alike to both drains anyway; there the centre
+    # strip would put the terminal's column beside the switch's VS0 landing.
+    pair = pair_cell(d, f"MN1_{k}", f"MN2_{k}", "VSS", src_bus="bot", bus_right="centre" if reset_row else "mid",
+                     src_join=f"tail{k}")
     ct = d[f"MCT_{k}"]
     extra = [fault_cap] if fault_cap is not None else []
     resets = tail_resets(d, k, pair.name, mirror_last=reset_row)    # gate contacts at the row's ends
@@ -378,15 +385,25 @@ def latch_p_group(devs) -> Group:
 
 def latch_n_group(devs) -> Group:
     """The latch NMOS in one row centred on the block's centre of symmetry, point symmetric in
-    itself: MN12 MN14 dummy MN10/MN11 dummy' MN14B' MN13' (the primed units rotated).  Every
-    device but the latch pair is gated by a drain: the output resets MN12 (DIM) and MN13 (DIP)
-    and the equaliser halves MN14 (DIM) and MN14B (DIP) are each other's images; the equaliser
-    sits next to the latch pair so that XP/XM stay short."""
+    itself: MN12+MN13B | MN14 | MN10/MN11 | MN14B' | (MN13+MN12B)' (the primed units rotated).
+    Every device but the latch pair is gated by a drain.  The output resets come in four
+    one-finger halves, two per output, one on each drain; they are paired by gate, not by
+    output: MN12 (OUTP) and MN13B (OUTM), both gated by DIM, share their source in one PCell
+    (OUTP VSS OUTM, one gate bar), and its image MN13 + MN12B is gated by DIP, so each drain
+    reaches only its own half of the row.  (Paired by output -- OUTP's two halves in one PCell,
+    its two gates contacted apart -- both drains had to cross the row: two-path, extracted, 16
+    cluster orders each, 160-165 fJ at ff/1.32 V/125 C against 154-158 fJ.)  The equaliser halves
+    sit next to the latch pair, the reset units at the row's ends: XP/XM cross only the middle
+    of the row, the outputs the whole of it.  With the reset units next to the pair and the
+    equaliser at the ends the energy was 3-4 fJ lower, but XP/XM took 6-6.6 fF instead of
+    4.4-5.4 fF and the extracted two-path comparator did not decide 1 mV within the evaluation at
+    ss/1.08 V/-55 C at 13 of 16 cluster orders (it did at every one in this order).  The reset
+    units stand where the latch pair's dummies stood: with the extra halves the row would
+    otherwise have been about 2 um wider, and it sets the block's width."""
     d = _by_name(devs)
-    a = d["MN10"]
-    fw = a.w_um / a.ng
-    row = [single(d["MN12"], drop2=True), single(d["MN14"]), dummy(a.model, fw, a.l_um, "VSS", drop2=True),
-           abba(d["MN10"], d["MN11"], drop2=True),
-           dummy(a.model, fw, a.l_um, "VSS", rot=True, drop2=True), single(d["MN14B"], rot=True),
-           single(d["MN13"], rot=True, drop2=True)]
-    return Group("latchN", "n", [[Cell(row, "MN12/MN14/MN10/MN11/MN14B/MN13", sym=True)]])
+    left = shared_source(d["MN12"], d["MN13B"], drop2=True)
+    right = shared_source(d["MN13"], d["MN12B"], drop2=True)
+    right.rot = True
+    row = [left, single(d["MN14"]), abba(d["MN10"], d["MN11"], drop2=True), single(d["MN14B"], rot=True),
+           right]
+    return Group("latchN", "n", [[Cell(row, "MN12/MN13B/MN14/MN10/MN11/MN14B/MN13/MN12B", sym=True)]])

@@ -64,6 +64,7 @@ PSD_NACT_NW = 0.03    # pSD.d1 (pSD to N+Activ in NWell)
 PSD_SPACE = 0.31      # pSD.b
 NW_PTAP = 0.24        # NW.f
 M1_W, M1_S, M1_AREA = 0.16, 0.18, 0.09
+M1_CNT_ENDCAP = 0.05  # M1.c1: Metal1 end cap over a contact on one opposite pair of sides
 M2_W, M2_S, M2_AREA = 0.20, 0.21, 0.144    # Metal2..Metal5 (Mn)
 VIA = 0.19            # V1.a / V2.a exact
 VIA_ENC = 0.005       # Mn.c (M1: 0.01, V1.c)

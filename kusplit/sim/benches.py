@@ -11,6 +11,7 @@ generated text (never the generator):
               tail through the same probe xa.x1.vt0 (a pure rename of one net)
   mn1_finger  one finger of the first INP-side input device (MN1 or MN1_0)
               dropped: w minus one finger width, ng minus one
+  mn1_half    that device at half its width (half its fingers dropped)
   merged_extracted
               the same tie as merged on the extracted two-path netlist in use
               (use_netlists): net VT1 renamed VT0 (merge_tails), so the
@@ -42,7 +43,7 @@ STRIKE_PLANS = {"sweep": STRIKE_DELAYS_PS, "start": (0,), "window": STRIKE_FAULT
 STRIKE_AGREE_V = 0.005  # the sweep deck against the one-strike deck at the same (td, tau_f), at most
 STRIKE_PRE_V = 1e-4     # a struck copy against the reference before any strike (sum over 5 nodes)
 NT_NOISE = 4.9731e-12   # s, the previous bench's trnoise grid, incommensurate with the clock edges
-FAULTS = ("merged", "mn1_finger", "merged_extracted")
+FAULTS = ("merged", "mn1_finger", "mn1_half", "merged_extracted")
 
 
 class BenchError(RuntimeError):
@@ -71,15 +72,17 @@ def netlist(variant: str, fault: str | None = None) -> str:
         if variant not in _SOURCE:
             raise BenchError("merged_extracted: no extracted netlist in use (use_netlists)")
         return merge_tails(_SOURCE[variant])
-    if fault == "mn1_finger":
+    if fault in ("mn1_finger", "mn1_half"):
         text = nl.write(variant)
         fw = SIZING["MIN"].finger_um
         pat = re.compile(r"^(XMN1(?:_0)?) (.*) w=([0-9.]+)u (l=\S+) ng=(\d+)$", re.M)
         m = pat.search(text)
         if not m or int(m.group(5)) < 2:
-            raise BenchError("mn1_finger: no multi-finger MN1 line in the netlist")
-        w = float(m.group(3)) - fw
-        line = f"{m.group(1)} {m.group(2)} w={w:g}u {m.group(4)} ng={int(m.group(5)) - 1}"
+            raise BenchError(f"{fault}: no multi-finger MN1 line in the netlist")
+        ng_ = int(m.group(5))
+        drop = 1 if fault == "mn1_finger" else ng_ // 2
+        w = float(m.group(3)) - drop * fw
+        line = f"{m.group(1)} {m.group(2)} w={w:g}u {m.group(4)} ng={ng_ - drop}"
         return text[:m.start()] + line + text[m.end():]
     raise BenchError(f"unknown fault '{fault}' (choose one of: {', '.join(FAULTS)})")
 

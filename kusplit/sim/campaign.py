@@ -94,6 +94,13 @@ FORMS = {
                  mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
                  fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
                  fault_window=True),
+    # the post-layout CI form with its transient-noise points run for every variant (the
+    # redesign's before/after table in docs/layout.md; not run in CI)
+    "post-all": dict(points=SHORT, noise={v: (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST) for v in nl.VARIANTS},
+                     noise_all=(), xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
+                     mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
+                     fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
+                     fault_window=True),
     "full": dict(points=GRID, noise={v: SHORT[:3] + HOT_CORNERS for v in nl.VARIANTS},
                  noise_all=(), xcheck={(v, HOT) for v in nl.VARIANTS}, trnoise=True,
                  noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10,
@@ -127,7 +134,7 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
                                           "noise_ac": [], "noise": [], "offset": [], "trip": [],
                                           "delay": [], "fmax": []}
                                       for v in variants},
-           "faults": {"merged_strike": [], "mn1_offset": None}, "errors": [],
+           "faults": {"merged_strike": [], "mn1_offset": None, "mn1_half_offset": None}, "errors": [],
            "source": "post-layout" if netlists is not None else "schematic",
            "strike_plan": {}}
     if "two" in variants:
@@ -215,13 +222,14 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
     # planted faults (the test suite also runs them on their own); the merged-tails fault's
     # strikes were added with the strike row's (_strike_jobs)
     if "two" in variants and netlists is None:
-        fs = []
-        res["faults"]["mn1_offset"] = {**_pt(TYPICAL), "variant": "two", "samples": fs}
-        for seed in range(1, cfg["fault_seeds"] + 1):
-            def mjob(seed=seed):
-                fs.append(B.offset("two", _op(TYPICAL, mismatch=True, seed=seed),
-                                   work / "fault_mn1" / f"s{seed}", fault="mn1_finger"))
-            pool.add(f"fault mn1_finger seed {seed}", mjob)
+        for key, fault in (("mn1_offset", "mn1_finger"), ("mn1_half_offset", "mn1_half")):
+            fs = []
+            res["faults"][key] = {**_pt(TYPICAL), "variant": "two", "fault": fault, "samples": fs}
+            for seed in range(1, cfg["fault_seeds"] + 1):
+                def mjob(seed=seed, fs=fs, fault=fault):
+                    fs.append(B.offset("two", _op(TYPICAL, mismatch=True, seed=seed),
+                                       work / f"fault_{fault}" / f"s{seed}", fault=fault))
+                pool.add(f"fault {fault} seed {seed}", mjob)
     pool.run()
     res["errors"] += pool.failed
 
@@ -236,8 +244,9 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
             _offset_stats(o)
         for key in ("energy", "strike_pos", "strike_neg", "noise_ac", "noise", "trip", "delay", "fmax"):
             R[v][key].sort(key=lambda r: (r["corner"], r["vdd"], r["temp"]))
-    if res["faults"]["mn1_offset"]:
-        _offset_stats(res["faults"]["mn1_offset"])
+    for key in ("mn1_offset", "mn1_half_offset"):
+        if res["faults"].get(key):
+            _offset_stats(res["faults"][key])
     for e in R.get("two", {}).get("strike_sweep", []) + res["faults"]["merged_strike"]:
         e["strikes"].sort(key=lambda s: (s["tauf_ps"], s["td_ps"]))
         e["confirm"].sort(key=lambda s: s["tauf_ps"])

@@ -120,13 +120,15 @@ def rows(res: dict, layout_root: Path = LAYOUT) -> dict:
     if ms:
         out["faults"].append(strike_fault(S.row(spec, "strike_two"), ms, res.get("strike_plan", {}).get("fault"),
                                           res.get("source", "schematic")))
-    mo = f.get("mn1_offset")
-    if mo and "rms_mv" in mo:
-        r = S.row(spec, "offset")
-        out["faults"].append({"fault": "two-path, MN1_0 one finger short", "row": "offset",
-                              "caught": not S.passes(r, mo["rms_mv"]),
-                              "detail": f"rms {mo['rms_mv']:.2f} mV (sigma {mo['sigma_mv']:.2f}, mean "
-                                        f"{mo['mean_mv']:+.2f}) over {mo['n']} seeds"})
+    for key, name in (("mn1_offset", "two-path, MN1_0 one finger short"),
+                      ("mn1_half_offset", "two-path, MN1_0 at half its width")):
+        mo = f.get(key)
+        if mo and "rms_mv" in mo:
+            r = S.row(spec, "offset")
+            out["faults"].append({"fault": name, "row": "offset", "id": mo.get("fault", "mn1_finger"),
+                                  "caught": not S.passes(r, mo["rms_mv"]),
+                                  "detail": f"rms {mo['rms_mv']:.2f} mV (sigma {mo['sigma_mv']:.2f}, mean "
+                                            f"{mo['mean_mv']:+.2f}) over {mo['n']} seeds"})
     for name, err in res.get("errors", []):
         out["notes"].append(f"bench error: {name}: {err}")
     return out
