@@ -21,3 +21,7 @@ unmet:
     measured: "95 % upper bound over 0.6 mV at 11 of 12 points (unhardened, two-path) and 10 (four-path), bounds 0.609-0.978 mV; worst unhardened ff/1.32 V/125 C: 0.839 mV [0.726, 0.978]; two-path worst ff/1.32 V/125 C 0.738 [0.641, 0.862], at tt/1.32 V/125 C (in CI) 0.636 [0.552, 0.741], impulse-sensitivity estimate 0.677 mV, and at typical 0.530 [0.462, 0.616] (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
     owner: "issue 11 (sign-off redesign)"
+  - fault: mn1_finger
+    measured: "not caught: one of the 8 fingers of MN1_0 dropped (12.5 % of its width) moves the 10-seed offset at typical to 8.86 mV rms (schematic, M5 1.5 um / 0.3 um), under the 10 mV limit; the same device at half its width (mn1_half, 20.3 mV) is caught. A systematic offset of one finger is a real defect the offset row cannot see at this limit: the row is not made stricter and the design is not weakened to catch it"
+    since: "input pair 8 um in 1 um fingers (comparator redesign I)"
+    owner: "Honest gates I (planted faults as patches)"

@@ -107,7 +107,7 @@ def test_noise_model_sized_from_noise_for_every_device(short):
     for v in VARIANTS:
         for n in short["variants"][v]["noise"]:
             m = n["model"]
-            assert len(m["devices"]) == {"unhardened": 17, "two": 21, "four": 29}[v]
+            assert len(m["devices"]) == {"unhardened": 19, "two": 24, "four": 34}[v]
             assert {r["group"] for r in m["devices"]} >= {"input pair", "drain resets", "latch input PMOS",
                                                           "latch cross-coupled PMOS", "latch output resets"}
             pair = [r for r in m["devices"] if r["group"] == "input pair"]

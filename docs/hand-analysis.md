@@ -1,8 +1,9 @@
 # Hand analysis: the kusplit comparator on SG13G2
 
-This note confirms or revises each row of the brief's table (`../shared/refs/brief.md`) once, from the
+This note confirms or revises each row of the table of the customer's brief once, from the
 kit's device parameters, before the table is frozen in `spec/comparator.yaml`. The paper is
-`../shared/refs/000_89b61592640a9562.txt` (Ash and Hu); equations (1) and (2) below are its numbers.
+Ash and Hu, "A Single-Event Transient (SET) Tolerant Dynamic Bias Comparator in 65-nm CMOS";
+equations (1) and (2) below are its numbers.
 
 Device parameters are not typed in here: `python -m kusplit.circuit.handcalc` biases each device of the
 sizing table (`kusplit/circuit/sizing.py`) where it sits during evaluation, reads the PSP operating point
@@ -12,17 +13,23 @@ the hardest corner for the strike). `--write` refreshes the table below.
 
 ## 1. Circuit and what the numbers stand for
 
-Preamplifier: NMOS input pair (6 µm / 0.2 µm per side, in slices), PMOS drain resets (gate CLK), per
-tail path a clocked tail device M5 (gate CLK; since section 9 a current limiter, 1 µm / 0.3 µm in
-all) from the path's common source `VS<k>` to its tail node `VT<k>`, a tail MOS capacitor on `VT<k>` and its reset (gate CLKB). Latch: PMOS inputs whose gates are
-the preamplifier drains, cross-coupled inverters, output resets (gate CLKB), an equaliser between the
-latch's internal nodes XP/XM (gate CLKB: they float in reset and otherwise carry the last decision
-into the next one, which the extracted layout showed as alternating answers at ±2 mV), clock
-inverter inside.
+Preamplifier: NMOS input pair (8 µm / 0.2 µm per side since section 10, in slices), PMOS drain
+resets (gate CLK), per tail path a clocked tail device M5 (gate CLK; since section 9 a current
+limiter, 1 µm / 0.3 µm in all) from the path's common source `VS<k>` to its tail node `VT<k>`, a
+tail MOS capacitor on `VT<k>` and its reset.  Latch: PMOS inputs whose gates are the preamplifier
+drains, cross-coupled inverters, output resets, an equaliser between the latch's internal nodes
+XP/XM (they float in reset and otherwise carry the last decision into the next one, which the
+extracted layout showed as alternating answers at ±2 mV).  Since section 10 every reset but the
+drain resets is gated by a preamplifier drain (high all through the reset, falling in the
+evaluation): the output resets by the drain of their own side, the equaliser and every tail
+reset in two halves, one on each drain; there is no internal clock inverter, and CLK drives only
+the drain resets and the tail switches.  (At the freeze and up to section 9 these resets were
+gated by CLKB, made by a clock inverter inside the block.)
 Evaluation is CLK high (2 ns at 250 MHz).
 
 * `Cp` = input-device drain junction + overlap, reset-PMOS drain, latch-input PMOS gate (with
-  overlaps), plus 9.5 fF of wiring per drain (the extracted two-path layout).
+  overlaps), the gates of the drain-gated resets on that drain (section 10; 12 fF/µm² × 0.13 µm
+  per µm of width), plus 9.5 fF of wiring per drain (the extracted two-path layout).
 * `V_s,f` = common-source voltage at which one input device (the whole side) carries only 0.5 µA with
   its gate at Vcm = 0.7 V: that current moves a 9 fF drain by 0.1 V in the 2 ns evaluation, so it is
   where the pair has, for this clock, stopped.
@@ -363,3 +370,91 @@ split-latch and column floorplans tried here carried more, because the cross-cou
 the crossing nets became long); a larger tail capacitor with a four-path floorplan that holds
 it within 400 µm²; a latch whose hand-over to regeneration is later at the hot corners but not
 slower at ss / 1.08 V / −55 °C.
+
+## 10. Redesign I: resets gated by the preamplifier drains (issue 23)
+
+**The circuit.**  Every device that only has to conduct during the reset half period (the output
+resets, the latch equaliser, the tail-capacitor resets) is gated by the preamplifier drains
+DIM/DIP instead of by CLKB: the drains are recharged to VDD by the drain resets through the whole
+reset and fall during the evaluation, as in a double-tail comparator.  The clock inverter and the
+net CLKB are gone; CLK drives only the drain resets MP3/MP4 and the tail switches MN5_k.  Each of
+these devices is drawn as **two parallel halves, one gated by each drain**:
+
+* *Tail resets* (MN5R_k on DIM, MN5R_kB on DIP, per path).  A reset on one drain alone carries a
+  struck tail's rise (to about 5 V: PSP has no junction breakdown) through its gate capacitance onto
+  that drain.  Measured on the schematic, four-path, ss / 1.08 V / −55 °C, 71 fC on VT0 with the
+  resets of paths 0 and 1 on DIM: DIM stayed 45 mV above DIP 150 ps into the evaluation (0.833
+  against 0.788 V) against the 1 mV input, and the struck comparator decided the wrong way; with
+  a half on each drain the coupling is common mode and it decided right (1.080 V).
+* *Output resets* (MN12/MN12B on OUTP, MN13/MN13B on OUTM).  One reset per output, gated by the
+  drain of its own side (released as that side's pull-up starts), was measured first, on the
+  extracted two-path layout of the first build (commit 5692149): at ss / 1.08 V / −55 °C the
+  unstruck comparator did not decide within the half period (both outputs 0.55 V at its end).  The
+  falling drain couples onto its own output through the reset's gate, which is the wrong sign, and
+  the latch nodes kept 40 mV of the previous decision (XP − XM at the end of the reset; 4 mV in the
+  landed design), five times the preamplifier's 8 mV signal there.  With one half on each drain
+  the coupling is common mode, both outputs are released together once both drains are below the
+  NMOS threshold, and the unstruck comparator decides (1.077 V) at every grid point (benches/fmax.cir's
+  "decides" at 250 MHz, 45 of 45).  A four times wider equaliser also made the one-reset form
+  decide (1.080 V), but struck it stayed at 0.61 V and it cost 7 fJ more.
+* *Equaliser* (MN14 on DIM, MN14B on DIP, between XP and XM): on while either drain is high.
+
+**Why self-quench was not taken** (measured before this redesign, recorded in issue 23, not re-run
+here): the drains reach the bottom of their swing, the common source at 0.15–0.30 V, before the
+latch has decided at every corner looked at, so a quench from the outputs saved 9 fJ of drain
+energy and cost 20 fJ in its own nodes and 15 fJ of latch loading (net +26 fJ, slower, struck
+output 0.14 V), and a quench from a drain-drop detector saved 21 fJ and cost 27 fJ and starved
+the struck latch (0.03 V at ss / 1.08 V / −55 °C).
+
+**What the drain gating costs the strike row.**  With clocked resets the latch input PMOS
+(turning on when a drain has fallen by `|V_tp|`, 0.515 V at ss / −55 °C) started the decision.
+Now the outputs are held until both drains are below the NMOS threshold (about 0.46 V there,
+a drop of 0.62 V from 1.08 V), and in a struck two-path comparator only the surviving slice pulls
+them there, at half the tail current.  The section-4 capacity `(C_t/2)·V_s,f/(2Cp)` is about
+0.57 V with this Cp (28 fF per drain with wiring) and 12 µm of tail capacitor: short of the
+0.62 V the release needs, so the surviving slice gets there only on the slow tail of its
+discharge.  Measured on the extracted two-path layout of the first build (commit 5692149, the
+device sizes edited in the extracted netlist, wiring unchanged; lowest struck output over the 26
+strikes of the sweep at ss / 1.08 V / −55 °C against 0.81 V; energy at ff / 1.32 V / 125 °C;
+noise 320 decisions at ff / 1.2 V / 125 °C):
+
+| M5 (total) | M5R (total) | C_t | struck (V) | energy (fJ) | noise (mV) |
+|---|---|---|---|---|---|
+| 1 µm / 0.3 | 1.2 µm | 12 µm | 0.635 | 149.4 | – |
+| 1 µm | 1.2 µm | 15 µm | 0.738 | 151.4 | – |
+| 2 µm | 1.2 µm | 14 µm | 0.841 | 150.0 | 0.509 [0.442, 0.593] |
+| 1 µm | 2.4 µm | 14 µm | 0.841 | 156.0 | 0.407 [0.352, 0.478] |
+| **1.5 µm** | **1.8 µm** | **14 µm** | **0.899** | **152.4** | **0.440 [0.383, 0.512]** |
+| 1.5 µm | 2.4 µm | 14 µm | 0.963 | 155.0 | – |
+| 1 µm | 4.8 µm | 12 µm | 0.912 | 164.6 | – |
+
+More tail current pulls the drains down faster but costs noise (the current limiter of
+section 9); wider tail resets shunt more of a strike at the start to ground while the drains
+are still high, at 2.5–3.5 fJ per 0.6 µm of gate on the drains; a larger C_t adds capacity.
+Input pair 6 µm instead of 8 µm: 0.617 V struck (0.635 with 8 µm) for 6 fJ less; a latch
+twice as strong (cross-coupled PMOS and NMOS): 0.635–0.662 V for 7–11 fJ more.  Kept: M5 1.5 µm,
+M5R 1.8 µm, C_t 14 µm (sizing table).  None of the candidates meets the energy row together with
+the strike row on this layout: the energy is on `spec/unmet.yaml`.
+
+**Energy, split by the device group that draws it** (`python -m kusplit.sim.energysplit
+--post-layout`: each device terminal on VDD through a 0 V source of its group; over whole cycles
+a capacitance draws no net charge, so every femtojoule is drawn through a PMOS source),
+ff / 1.32 V / 125 °C, 1 mV, two-path:
+
+| | drain resets | latch input PMOS | clock inverter | tail capacitor gates | total |
+|---|---|---|---|---|---|
+| schematic, before (3d459ed) | 41.9 | 28.4 | 9.9 | 0.5 | 80.6 |
+| schematic, first build (6 µm pair, 10 µm C_t) | 49.6 | 28.2 | – | 0.5 | 78.2 |
+| schematic, first build (8 µm pair, 12 µm C_t) | 57.7 | 28.2 | – | 0.5 | 86.4 |
+| extracted, before (3d459ed) | 63.2 | 58.4 | 29.5 | 0.4 | 151.5 |
+| extracted, first build (5692149) | 90.7 | 53.8 | – | 0.5 | 145.0 |
+
+On the schematic the clock inverter's 9.9 fJ go and the reset gates on the drains bring 7.7 fJ
+back (the drains now charge the gates of the output resets, the equaliser and the tail resets);
+the 8 µm pair adds 7.2 fJ and the 12 µm capacitor 1.3 fJ.  After extraction the clock inverter
+and its 11 fF of CLKB wiring took 29.5 fJ; the drain resets now draw 27.5 fJ more (gates, pair,
+the wiring to the reset gates on the drain trunks).  The issue's estimate (145 → 124 fJ with a
+6 µm pair, 130 fJ with 8 µm) was made on the schematic with the landed layout's extracted
+capacitor network and CLKB's couplings removed; the first build measured 145.0 fJ (138.2 fJ with
+the pair edited to 6 µm in the same extraction), 8–14 fJ above the estimate, about the drain
+wiring and reset-gate charge the estimate did not have.

@@ -14,12 +14,13 @@ The top cell is `kusplit_<variant>`, the same name as the LVS subcircuit.
 ## Why the block is point symmetric
 
 A dynamic comparator turns any difference between its two sides into offset.  Measured on the
-extracted two-path layout (offset bench, tt): 0.1 fF more on one preamplifier drain moves the trip
-point by 0.5 mV, 0.1 fF more between a drain and CLK by 1.2 mV, between an output and CLKB by
-0.65 mV.  The layout before this one built each matched cell point symmetric and mirrored the
-pair's wiring, and still extracted with 1-2 % differences between the sides (pins on one edge, the
-clock inverter on one side, supply and clock wiring) and a systematic offset of +1.2/-0.9/+1.3 mV
-(unhardened/two/four, tt) -- as large as the 1 mV input of the energy and strike benches.
+extracted two-path layout (offset bench, tt, the design with a clock inverter): 0.1 fF more on one
+preamplifier drain moves the trip point by 0.5 mV, 0.1 fF more between a drain and CLK by 1.2 mV,
+between an output and the inverted clock by 0.65 mV.  The layout before this one built each
+matched cell point symmetric and mirrored the pair's wiring, and still extracted with 1-2 %
+differences between the sides (pins on one edge, the clock inverter on one side, supply and clock
+wiring) and a systematic offset of +1.2/-0.9/+1.3 mV (unhardened/two/four, tt) -- as large as the
+1 mV input of the energy and strike benches.
 
 The block is therefore laid out point symmetric as a whole: the rotation by 180 degrees about its
 centre O = (c, Y) maps it onto itself with the two sides of every pair exchanged (INP/INN, DIM/DIP,
@@ -40,7 +41,7 @@ instantiated through the pip `klayout` module with the kit's `sg13g2_pycell_lib`
 Nothing else draws a device. Taps and guard rings are drawn by hand (p-tap: Activ + pSD,
 n-tap: Activ in the NWell), because the ptap1/ntap1 PCells extract as devices in LVS.
 The tail capacitor MCT is an nmos PCell with S and D on VT<k> and gate on VDD, in fingers of the
-width the sizing table gives (2.5 um, L = 2 um).
+width the sizing table gives (3 um, L = 2 um).
 
 A unit (kusplit/layout/devices.py) is one PCell plus what the router needs: gate bars, gate
 contacts, Via1 landings (router terminals), supply Metal1 to the ring; `rot` draws it rotated by
@@ -49,9 +50,12 @@ with the drains in a common-centroid, mirror-swap order (`drain_order`); `latch_
 side of the latch PMOS stack in one PCell (input device and cross-coupled device sharing the
 internal node X).
 
-A device whose image under the block's symmetry is itself (the clock inverter, the equaliser
-MN14, and the whole tail path of the unhardened variant) is drawn as two halves, one the image of
-the other; LVS and the extracted-device check add parallel halves back into W.
+The drain-gated devices come in images: the output resets MN12 (gate DIM) and MN13 (DIP), the
+equaliser halves MN14 (DIM) and MN14B (DIP), and the two halves of every tail reset, MN5R_k (DIM)
+and MN5R_kB (DIP).  The one path of the unhardened variant is its own image and is drawn as two
+halves; its netlist already holds the reset as two halves (MN5R_0, MN5R_0B), which the lower and
+upper half of the layout draw, and LVS and the extracted-device check add the other parallel
+halves (pair, switch, capacitor) back into W.
 
 ## Placement (kusplit/layout/place.py, floorplan in kusplit/layout/__init__.py)
 Rows from the bottom; every row centred on the vertical axis through O; the upper half is the
@@ -61,22 +65,36 @@ image of the lower half:
     two         [path0]        / [latchP/2] / [latchN] / [latchP/2]' / [path1 = path0']
     four        [path0  path1] / [latchP/2] / [latchN] / [latchP/2]' / [path3' path2']
 
-- A path group is its tail cell (MN5R, MCT, MN5; the switch towards the axis where the clock comes
-  down, the capacitor's reset at the outer end where its CLKB tie comes down) below its input-pair
-  cell (`[dummy, MN1/MN2 abba, dummy]`, guard ring) in one figure-8 tap ring; the pair faces the
-  latch.
+- A path group is its tail below its input-pair cell (`[dummy, MN1/MN2 abba, dummy]`, guard
+  ring) in one tap ring; the pair faces the latch.  In the two- and four-path variants the tail
+  is two rows: the capacitor, and above it a row of its own for `MN5R_k  MN5_k  MN5R_kB` (the
+  reset halves at its ends, the DIP half rotated: unrotated at 0.15 um it broke M1.b at eight
+  places), between the capacitor and the pair; the reset gates reach the pair's DIM/DIP trunks
+  directly above them, and the pair's common source drops to the switch row below.  The
+  unhardened lower half keeps one row, `MN5R_0  MCT/2  MN5_0  MCT/2`, its image holding MN5R_0B.
 - latchP/2 (n-tap ring) holds one half of every latch PMOS and of the drain resets: MP3/MP4
   (shared source), MP6+MP8, MP7+MP9 (the two latch halves side by side at the middle, so that XP
-  and XM stay short), and half of the clock inverter's PMOS at the end.
+  and XM stay short).
 - latchN (p-tap ring) is the only self-image row, centred on O and point symmetric in itself:
-  `MN12 MNCK/2 MN14/2 dummy MN10/MN11 dummy' MN14/2' MNCK/2' MN13'` -- the latch NMOS pair
-  interdigitated with dummies, the output resets, the equaliser and the clock inverter's NMOS.
+  `MN12 MN14 dummy MN10/MN11 dummy' MN14B' MN13'` -- the latch NMOS pair interdigitated with
+  dummies, the output resets and the equaliser halves, the DIM-gated devices on the left and their
+  DIP-gated images on the right (MN12 and MN14 exchanged measured about 1.5 fJ more and more
+  capacitance on XP).
 - Spacings: units by their per-layer extents (Activ 0.21, poly 0.18, Metal1 0.18, Via1 columns one
   Metal2 pitch); NMOS to PMOS group 0.56 (NWell 0.31 around the n-tap + NW.f 0.24); the two paths
   of a four-path row `gap()` apart, which includes the declared separation, joined by two p-tap
   bridges so that all p-tap rings form one VSS ring.
 - Rings: walls merged per kind, contacts on a 0.5 um pitch along every wall (LU.b 20 um is far from
   binding).
+- Where the tail resets go was chosen by the struck check, not by the energy (two-path, extracted,
+  ff/1.32 V/125 C, median over cluster orders; the router's spread from one order to the next,
+  about +-4 fJ, is larger than the differences): in the tail row with their gate bars away from
+  the pair 153.6 fJ, facing it 150.8, with their gates on the pair's drain trunks 148.7 (but
+  VT0-DIP 0.073 fF against VT0-DIM 0.007 fF: the halves exist to make a struck tail's coupling
+  onto the drains common mode, and that placement undid it), one half at each end of the tail row
+  151.5, in a row of their own 148, and with the common source dropped to that row 146.2 (kept;
+  VS0 to DIM/DIP 0.63/0.63 fF, 1.09/0.63 before the drop).  The four-path's resets need a row of
+  their own anyway (in the tail row the block was 18.5 um wide, 485 um^2).
 
 ## Minimum tail-path separation: default 2.0 um
 `sep` is measured edge to edge between the Activ (diffusion and MOS-capacitor) areas of
@@ -105,12 +123,14 @@ shapes continue each other or keep the space) and against its own image.
   image grows alike on both sides of the axis.
 - Cost: each choice minimises the estimated capacitance it adds (Magic's sidewall model
   k/(gap - 0.04 um) plus the wire's own capacitance), weighted by what a femtofarad between the two
-  nets costs in energy, measured on the extracted layout (1 fF added to both sides alike, energy
-  bench at ff/1.32 V/-55 C): CLKB against XP/XM or OUTP/OUTM 2.7, a drain against an output or a
-  latch node 2.1-2.2, CLKB against CLK 1.8, a drain or output to ground 0.6-0.8, the tail nodes
-  about 0.1, nets held by a source almost nothing.  The router's total estimated cost tracks the
-  extracted energy (two-path, different cluster orders: 47 -> 150 fJ, 53 -> 156 fJ, 58 -> 163 fJ,
-  71 -> 182 fJ).
+  nets costs in energy, measured on an extracted layout of the drain-gated circuit (1 fF added to
+  both sides of every pair alike, energy bench at ff/1.32 V/125 C): a drain against an output or
+  a latch node 2.3-2.4, two outputs 2.3, a common source against an output or a latch node
+  1.5-1.6, a drain against CLK 1.5 and against the tail node 1.1 (the tail rises while the
+  drains fall), a drain or an output to ground 0.8-0.9, the tail node to ground almost nothing
+  (its capacitor dwarfs 1 fF).  The common sources VS<k> and the tail nodes VT<k> are separate
+  classes (a drain against VS costs 0.04, against VT 1.07); re-measuring the table for the new
+  circuit alone took the first two-path build from 158.7 to 150.6 fJ.
 - Order: clusters with most terminals first; nets that cross the block are tied first.  A
   cluster without a free level, or a net without a tie, goes to the front and the job is routed
   again (deterministic).  A connectivity check (columns to terminals and trunks, ties to trunks)
@@ -123,14 +143,15 @@ shapes continue each other or keep the space) and against its own image.
 - Cluster orders: the outcome depends strongly on the order (four-path, 200 greedy orders: cost
   57 to 105, 157 to 227 fJ).  Two orders are routed (the plain one and reshuffle 7, the best of
   the first 200 after the improvement pass) and the cheaper is kept; the plain order alone failed
-  to route the four-path block after the latch reset sizes changed.  Cost: a layout build takes
+  to route the four-path block after the latch reset sizes changed.  For the drain-gated circuit
+  the orders are 1 and 2, the best pair of 16 orders per variant.  Cost: a layout build takes
   30-60 s instead of 8-12 s.  Two things that did not help, measured: per-path clock inverters
   for the tail resets (the router's cost with the tail resets' CLKB terminals removed fell only
   from 52.1 to 50.0: CLKB's cost is in the latch rows), and moving the tail resets next to the
   tail switches (159-168 fJ, worse).
 - Pins: CLK, INP, OUTP, VDD, VSS reach the left edge (Metal3 text on 30/25, pin box 30/2 on the
   edge); INN and OUTM, their images, the right edge (the self-image nets reach both edges, labelled
-  on the left).  VS<k>/VT<k>, DIP, DIM, XP, XM, CLKB carry labels (the benches probe them; the
+  on the left).  VS<k>/VT<k>, DIP, DIM, XP, XM carry labels (the benches probe them; the
   separation rule follows Metal1..Metal4).
 
 ## Measured (Magic extraction, kit DRC, kit LVS; energy bench at 1 mV)
@@ -217,9 +238,13 @@ signed-off layouts are the present ones; the sizes changed only in M5 (section 9
 - `fault='caps_inside'` (two-path): a tail capacitor of path 1 drawn beside that of path 0 -> the
   separation rule fails, and a tap ring holds two paths.
 - Two Metal1 bars 0.10 um apart added -> DRC reports M1.b.
-- Metal3 bar from the OUTP label to the OUTM label -> LVS mismatch naming OUTP/OUTM.
+- The OUTP pin trunk joined to the OUTM pin trunk by a Via3/Metal4/Via4 stack on each and a
+  Metal5 bridge, which touches no other net -> LVS mismatch naming OUTP/OUTM (merged net
+  OUTM,OUTP).  (The vertical Metal3 bar at the OUTP pin used before met only OUTP in the present
+  layout, and LVS rightly passed it.)
 - OUTM pin trunk cut in the middle -> LVS mismatch naming OUTM.
-- `fault='missize'`: MN5R_0 drawn 1.5x wide -> LVS mismatch naming N5R_0.
+- `fault='missize'`: MN5R_0 drawn 1.5x wide -> LVS mismatch naming MN5R_0 itself (not its DIP
+  twin MN5R_0B).
 - 0.5 fF more on DIM in the extracted netlist -> the pair balance check names DIM/DIP.
 - A stray Metal2 shape -> the symmetry check names Metal2.
 
