@@ -70,6 +70,10 @@ def table(spec: dict) -> str:
 
 
 PLANTED = ("mn1_finger", "mn1_half", "merged")      # planted faults of the campaign (kusplit.sim)
+# checks of the project's own (not rows of the table) whose failure may be listed, each with the
+# test that asserts it still fails while it is listed
+CHECKS = ("memory_x_extracted",)      # tests/test_memory.py: |XP - XM| after reset, extracted
+KINDS = ("row", "fault", "check")
 
 
 def unmet(path: Path = UNMET_FILE) -> list[dict]:
@@ -78,20 +82,25 @@ def unmet(path: Path = UNMET_FILE) -> list[dict]:
     data = yaml.safe_load(Path(path).read_text()) or {}
     rows = data.get("unmet") or []
     for e in rows:
-        if ("row" in e) == ("fault" in e):
-            raise SpecError(f"spec/unmet.yaml: an entry names a 'row' or a 'fault', one of them: {e}")
-        for key in (("row", "netlist") if "row" in e else ("fault",)) + ("measured",):
+        kinds = [k for k in KINDS if k in e]
+        if len(kinds) != 1:
+            raise SpecError(f"spec/unmet.yaml: an entry names one of {', '.join(KINDS)}: {e}")
+        for key in (("row", "netlist") if "row" in e else (kinds[0],)) + ("measured",):
             if not e.get(key):
                 raise SpecError(f"spec/unmet.yaml: an entry lacks '{key}': {e}")
         if "fault" in e:
             if e["fault"] not in PLANTED:
                 raise SpecError(f"spec/unmet.yaml: '{e['fault']}' is not a planted fault ({', '.join(PLANTED)})")
             continue
+        if "check" in e:
+            if e["check"] not in CHECKS:
+                raise SpecError(f"spec/unmet.yaml: '{e['check']}' is not a listed check ({', '.join(CHECKS)})")
+            continue
         if e["row"] not in GRADED_IDS:
             raise SpecError(f"spec/unmet.yaml: '{e['row']}' is not a graded row")
         if e["netlist"] not in NETLISTS:
             raise SpecError(f"spec/unmet.yaml: netlist must be one of {NETLISTS}, not '{e['netlist']}'")
-    keys = [(e["row"], e["netlist"]) if "row" in e else ("fault", e["fault"]) for e in rows]
+    keys = [(e["row"], e["netlist"]) if "row" in e else next((k, e[k]) for k in KINDS if k in e) for e in rows]
     if len(set(keys)) != len(keys):
         raise SpecError("spec/unmet.yaml: an entry appears twice")
     return rows
@@ -106,14 +115,25 @@ def is_unmet_fault(fid: str, path: Path = UNMET_FILE) -> bool:
     return any(e.get("fault") == fid for e in unmet(path))
 
 
+def is_unmet_check(cid: str, path: Path = UNMET_FILE) -> bool:
+    """A check of the project's own listed as failing: its test asserts it still fails."""
+    return any(e.get("check") == cid for e in unmet(path))
+
+
+def entry_name(e: dict) -> tuple[str, str]:
+    """(kind or row, what) of an unmet entry, for the printed list."""
+    if "row" in e:
+        return e["row"], e["netlist"]
+    k = next(k for k in KINDS if k in e)
+    return k, e[k]
+
+
 def unmet_table(path: Path = UNMET_FILE) -> str:
     rows = unmet(path)
     if not rows:
         return "figures not yet met: none"
     out = [f"figures not yet met ({len(rows)}, spec/unmet.yaml):"]
     for e in rows:
-        if "fault" in e:
-            out.append(f"  {'fault':<10} {e['fault']:<11} {e['measured']}")
-        else:
-            out.append(f"  {e['row']:<10} {e['netlist']:<11} {e['measured']}")
+        a, b = entry_name(e)
+        out.append(f"  {a:<10} {b:<11} {e['measured']}")
     return "\n".join(out)

@@ -43,7 +43,7 @@ graded:
     brief: {op: ">=", value: 0.75, unit: VDD, text: "with a 1 mV input and a positive strike on one tail capacitor at the start of evaluation, the two-path output reaches >= 0.75*VDD before the half-period ends"}
     frozen: {op: ">=", value: 0.75, unit: VDD}
     reason: "Confirmed, for the slice split (each path a whole preamplifier slice): with one slice struck the other still drops the drains 0.9-1.1 V, past the latch turn-on (0.31-0.51 V). The paper's split of M5 and C_tail alone does not survive at ss/-55 C (docs/hand-analysis.md section 4)."
-    measured_as: "winning output at the end of the evaluation half-period (2 ns), 71 fC, tau_r = tau_f/5"
+    measured_as: "winning output at the end of the evaluation half-period (2 ns), 71 fC, tau_r = tau_f/5, the lowest over tau_f = 50 and 100 ps, struck at the start of the evaluation (the brief's case) at every point and at 13 times 0-600 ps after it (every 50 ps) at the sweep points: stricter than the brief's case, never easier"
 
 compared:
   - id: swing_gain_two

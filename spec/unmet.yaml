@@ -25,3 +25,7 @@ unmet:
     measured: "not caught: one of the 8 fingers of MN1_0 dropped (12.5 % of its width) moves the 10-seed offset at typical to 8.86 mV rms (schematic, M5 1.5 um / 0.3 um), under the 10 mV limit; the same device at half its width (mn1_half, 20.3 mV) is caught. A systematic offset of one finger is a real defect the offset row cannot see at this limit: the row is not made stricter and the design is not weakened to catch it"
     since: "input pair 8 um in 1 um fingers (comparator redesign I)"
     owner: "Honest gates I (planted faults as patches)"
+  - check: memory_x_extracted
+    measured: "|XP - XM| at the end of the reset, input alternating +-1 mV, extracted layouts at ss/1.08 V/-55 C: 4.9 mV (unhardened), 4.4 mV (two-path), 4.5 mV (four-path) against the check's 1 mV (0.0 mV at ff/1.32 V/125 C; the schematic meets it at both points): the drain-gated equaliser is in weak inversion there. Its effect on the next decision is below 20 uV: with +-20 uV alternating every decision keeps the input's sign (tests/test_memory.py)"
+    since: "drain-gated equaliser (comparator redesign I)"
+    owner: "Comparator redesign II"

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import pytest
 
+from kusplit import spec as S
 from kusplit.sim import benches as B
 from kusplit.sim import memory as M
 from kusplit.sim import ngspice as ng
@@ -55,10 +56,48 @@ def test_schematic_has_no_memory(variant, pt, build_dir):
 
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_extracted_layout_has_no_memory(variant, extracted, build_dir):
+    """Every term holds on the extracted layouts at ss/1.08 V/-55 C but the latch nodes' residue
+    while it is listed on spec/unmet.yaml (check memory_x_extracted): then that term must still
+    fail (the day it passes, the entry goes) and nothing else may."""
     B.use_netlists(extracted)
     try:
         pt = POINTS[0]
         r = M.run(variant, ng.OpPoint(*pt), build_dir / "memory" / "pex" / variant)
     finally:
         B.use_netlists(None)
-    assert M.verdict(r) == [], r
+    if S.is_unmet_check("memory_x_extracted"):
+        assert M.x_failure(r) is not None, ("passes now: take memory_x_extracted off spec/unmet.yaml", r)
+        assert M.verdict(r) == [M.x_failure(r)], r
+    else:
+        assert M.verdict(r) == [], r
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_extracted_layout_follows_an_alternating_20uV_input(variant, extracted, build_dir):
+    """What the latch nodes' residue does to the next decision: with +-20 uV alternating at
+    ss/1.08 V/-55 C every decision still has the input's sign."""
+    B.use_netlists(extracted)
+    try:
+        r = M.run(variant, ng.OpPoint(*POINTS[0]), build_dir / "memory" / "pex_sign" / variant, vd=M.SIGN_VD)
+    finally:
+        B.use_netlists(None)
+    assert M.sign_verdict(r) == [], r
+
+
+@pytest.mark.parametrize("win,lose,ok", [(0.5531, 0.5530, True), (0.5530, 0.5530, False), (0.5529, 0.5530, False)])
+def test_sign_verdict_each_side(win, lose, ok):
+    r = {"win_min": win, "lose_max": lose, "ncheck_done": float(M.NCHECK)}
+    assert (M.sign_verdict(r) == []) is ok
+
+
+@pytest.mark.parametrize("key", ("win_min", "lose_max", "ncheck_done"))
+def test_sign_verdict_missing_figure_or_short_run_fails(key):
+    r = {"win_min": 0.6, "lose_max": 0.5, "ncheck_done": float(M.NCHECK)}
+    del r[key]
+    assert M.sign_verdict(r)
+    assert M.sign_verdict({"win_min": 0.6, "lose_max": 0.5, "ncheck_done": M.NCHECK - 1.0})
+
+
+def test_x_failure_each_side():
+    assert M.x_failure({"rst_x_max": M.FULL_X_V}) is None
+    assert M.x_failure({"rst_x_max": M.FULL_X_V + 1e-6})

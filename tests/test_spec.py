@@ -90,3 +90,20 @@ def test_unmet_list_holds_planted_faults(tmp_path):
         f.write_text(bad)
         with pytest.raises(spec.SpecError):
             spec.unmet(f)
+
+
+def test_unmet_list_holds_failing_checks(tmp_path):
+    """A check of the project's own that fails (the extracted latch nodes' reset residue) is on
+    the same list by its id; an unknown check, one without its figure, one that also names a
+    fault, and a repeated one are refused."""
+    f = tmp_path / "u.yaml"
+    f.write_text("unmet:\n  - {check: memory_x_extracted, measured: 4.9 mV}\n")
+    assert spec.is_unmet_check("memory_x_extracted", f) and not spec.is_unmet_fault("memory_x_extracted", f)
+    assert "memory_x_extracted" in spec.unmet_table(f)
+    for bad in ("unmet:\n  - {check: nokit, measured: x}\n",
+                "unmet:\n  - {check: memory_x_extracted}\n",
+                "unmet:\n  - {check: memory_x_extracted, fault: mn1_finger, measured: x}\n",
+                "unmet:\n  - {check: memory_x_extracted, measured: x}\n  - {check: memory_x_extracted, measured: y}\n"):
+        f.write_text(bad)
+        with pytest.raises(spec.SpecError):
+            spec.unmet(f)

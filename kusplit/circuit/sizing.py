@@ -48,35 +48,37 @@ SIZING = {
                "gave 0.60 mV, noise estimate, extracted two-path at ff/1.2 V/125 C).  1.5 um with "
                "the drain-gated resets (section 10): the output resets release only once both "
                "drains are below the NMOS threshold, so the surviving slice of a struck two-path "
-               "comparator must pull the drains further and faster at ss/1.08 V/-55 C.  Measured "
-               "on the extracted two-path layout with the drain-gated resets (C_t 14 um, M5R 1.8 um): "
-               "lowest struck output over the sweep 0.781 V with 1 um (and M5R 1.2 um), 0.899 V with "
-               "1.5 um, and 0.841 V with 2 um (M5R 1.2 um), whose noise was 0.509 mV [0.442, 0.593] "
-               "at ff/1.2 V/125 C against 0.440 [0.383, 0.512] with 1.5 um.  A quarter (0.375 um) "
-               "is above W_min."),
+               "comparator must pull the drains down at ss/1.08 V/-55 C.  Measured on the extracted "
+               "two-path layouts (sizes edited in the extraction; equaliser L 0.26 um): 2 um with "
+               "M5R 1.2 um, laid out, struck 0.854 V at ss/1.08 V/-55 C but noise 0.534 mV "
+               "[0.458, 0.627] at ss/1.08 V/125 C; 1.5 um with M5R 1.8 um on the same extraction "
+               "0.859 V and 0.394 mV [0.343, 0.457] (ff/1.2 V/125 C 0.416 against 0.483), for "
+               "2.2 fJ more at ff/1.32 V/125 C.  A quarter (0.375 um) is above W_min."),
     "M5R": Size("tail capacitor reset (two halves, gates DIM and DIP)", kit.NMOS, 1.8, 0.13, True,
                 "Empties C_tail to VSS in the reset half period, gated by the preamplifier drains "
-                "(high all through the reset).  1.8 um (1.2 um at first): drain-gated, the resets "
-                "stay on for the first 100-200 ps of the evaluation and shunt a strike there to "
-                "ground; on the extracted two-path layout (M5 1 um, C_t 14 um) the lowest struck output over "
-                "the sweep at ss/1.08 V/-55 C was 0.764 V with 1.8 um and 0.841 V with 2.4 um (0.912 V "
-                "with 4.8 um at C_t 12 um), each 0.6 um costing about 2.5-3.5 fJ of gate charge on the "
-                "drains at ff/1.32 V/125 C; 1.8 um with M5 1.5 um is the balance kept.  Two halves per path, one on each drain: a half on "
+                "(high all through the reset).  Drain-gated, the resets stay on for the first "
+                "100-200 ps of the evaluation and shunt part of a strike there to ground: wider "
+                "resets raise the struck output (extracted two-path, commit 58f3dc6, M5 1.5 um, "
+                "equaliser L 0.13 um: 0.788 V with 1.8 um, 0.846 V with 2.4 um; with M5 1.5 um and "
+                "the equaliser at L 0.26 um on a later extraction 0.859 V with 1.8 um, 0.782 V with "
+                "1.2 um) at about 2.5 fJ per 0.6 um of gate on the drains at ff/1.32 V/125 C.  "
+                "Two halves per path, one on each drain: a half on "
                 "one drain alone carried a struck quarter tail's rise (to about 5 V, PSP has no "
                 "breakdown) through its gate capacitance onto that drain, 45 mV against the 1 mV "
                 "input, and flipped the struck four-path decision at ss/1.08 V/-55 C (schematic); "
-                "one half per drain makes that coupling common mode.  1.2 um so that a half of a "
-                "quarter path is 0.15 um, the kit's minimum width.  Drain-gated, the resets stay on "
-                "for the first 100-200 ps of the evaluation and carry part of a strike's charge to "
-                "ground (docs/hand-analysis.md section 10).", halves=True),
+                "one half per drain makes that coupling common mode.  A half of a quarter path is "
+                "0.225 um (the layout adds the source/drain contacts the kit PCell leaves out at "
+                "that width; docs/layout.md) (docs/hand-analysis.md section 10).",
+                halves=True),
     "CT": Size("tail MOS capacitor (NMOS, gate VDD, n+ channel on the tail)", kit.NMOS, 14.0, 2.0, True,
                "Sets the drain drop: C_tail*V_s,final = 2*Cp*dV_CM.  Sized so that ONE surviving half "
                "still pulls the drains past the latch turn-on and the drain-gated output resets' "
                "release (the NMOS threshold) within the half period at ss/1.08 V/-55 C, struck at the "
                "harder tau_f and at the worst time of the first 600 ps of the evaluation.  Measured on "
-               "the extracted two-path layout with the drain-gated resets (M5 1.5 um, M5R 1.8 um): "
-               "lowest struck output 0.767 V with 12 um, 0.899 V with 14 um, for 1.4 fJ more at "
-               "ff/1.32 V/125 C (10 um had been enough with clocked resets: 0.96 V).  NMOS "
+               "the extracted two-path layout of commit 58f3dc6 (sizes edited; M5 1.5 um, M5R 1.8 um, "
+               "equaliser L 0.26 um): lowest struck output 0.794 V with 12 um, 0.962 V with 14 um, "
+               "for 1.5 fJ more at ff/1.32 V/125 C (10 um had been enough with clocked resets: "
+               "0.96 V); 18 um gave 0.974 V with the short equaliser but would not fit the 400 um^2.  NMOS "
                "inversion capacitor: linear over the tail's 0-0.4 V (a PMOS with p+ on the tail gives "
                "3-11 fF per 4 um^2 there) and the tail then carries only n+ diffusion, which can only "
                "be pulled down (docs/hand-analysis.md).  Drawn in 3.5 um fingers (one finger per path "
@@ -96,14 +98,20 @@ SIZING = {
                 "Fingers of 0.5 um, as the latch input PMOS it shares a PCell with.", 0.5),
     "MLN": Size("latch cross-coupled NMOS", kit.NMOS, 0.5, 0.13, False,
                 "Regeneration; sized for PMOS/NMOS strength balance of the latch inverters.", 0.25),
-    "MLEQ": Size("latch node equaliser NMOS between XP and XM (two halves, gates DIM and DIP)", kit.NMOS, 0.4, 0.13, False,
+    "MLEQ": Size("latch node equaliser NMOS between XP and XM (two halves, gates DIM and DIP)", kit.NMOS, 0.4, 0.26, False,
                  "XP/XM float during reset; the extracted layout kept the previous decision on them "
                  "and alternated its answers at +-2 mV.  Shorting them in reset removes the memory "
                  "without a static current (a PMOS reset to VDD would fight the output reset).  "
-                 "Two 0.2 um halves in parallel, one gated by each drain: on all through the reset, "
-                 "off once both drains have fallen by about a threshold, which is when the latch "
-                 "input PMOS turn on.  It only has to equalise a few fF in the 2 ns reset; its gates "
-                 "load the drains (0.15 um halves broke Metal1 spacing M1.b at the gate contacts).",
+                 "Two 0.2 um halves in parallel, one gated by each drain: on all through the reset "
+                 "and on in the evaluation until both drains have fallen below the NMOS threshold, "
+                 "fighting the latch's regeneration on X all that time.  It only has to equalise a "
+                 "few fF in the 2 ns reset, so it is drawn long: L 0.26 um raised the lowest struck "
+                 "output of the extracted two-path layout (commit 58f3dc6, sizes edited) at "
+                 "ss/1.08 V/-55 C from 0.788 V (0.13 um) to 0.962 V (0.195 um: 0.880 V, 0.39 um: "
+                 "0.986 V) and the unstruck output there from 1.063 to 1.080 V, for 1.1 fJ of gate "
+                 "charge on the drains at ff/1.32 V/125 C; the noise at ff/1.2 V/125 C 0.494 mV "
+                 "[0.429, 0.575] against 0.484 [0.421, 0.563].  0.15 um halves broke Metal1 spacing "
+                 "M1.b at the gate contacts.",
                  halves=True),
     "MLR": Size("latch output reset NMOS (two halves per output, gates DIM and DIP)", kit.NMOS, 0.3, 0.13, False,
                 "Holds the outputs at VSS during reset: empties about 10 fF in far less than the 2 ns "

@@ -667,8 +667,8 @@ def _unmet_md() -> list[str]:
     out = ["## Figures not yet met (spec/unmet.yaml, the one list CI prints)", ""]
     if not rows:
         return out + ["None.", ""]
-    out += ["| row | netlist | measured | owner |", "|---|---|---|---|"]
-    out += [f"| {e['row']} | {e['netlist']} | {e['measured']} | {e.get('owner', '-')} |" for e in rows]
+    out += ["| row, fault or check | netlist or name | measured | owner |", "|---|---|---|---|"]
+    out += [f"| {' | '.join(S.entry_name(e))} | {e['measured']} | {e.get('owner', '-')} |" for e in rows]
     return out + [""]
 
 
