@@ -1,4 +1,4 @@
-* Bench: memory from cycle to cycle.  The input alternates +vd, -vd, +vd, ...
+* Bench: memory from cycle to cycle.  The input alternates +vd, -vd2, +vd, ... (kusplit/sim/memory.py sets both)
 * from one evaluation to the next, so a comparator that keeps anything of its
 * previous decision (a drain, an output, a latch node or a tail node not reset)
 * sees it opposing the present input.
@@ -20,6 +20,7 @@
 * kusplit/sim/benches.py memory() holds them against fractions of VDD.
 * bench defaults; corner.inc (written by Python) comes after and overrides them
 .param vcm=0.7 vd=1m tclk=4n tr=50p cload=3f nwarm=2 ncheck=6 npath=2
+.param vd2=1m
 .include corner.inc
 .include dut.inc
 .param tsw={0.95n + 0.75*tclk}
@@ -28,10 +29,12 @@ VDD vdd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 0.95n {tr} {tr} {tclk/2-tr} {tclk})
 * sign +1 in even evaluations, -1 in odd ones (switching in the resets)
 VSGN sgn 0 PULSE(1 -1 {tsw} 10p 10p {tclk-10p} {2*tclk})
-BINPA inpa 0 V={vcm + v(sgn)*vd/2}
-BINNA inna 0 V={vcm - v(sgn)*vd/2}
-BINPB inpb 0 V={vcm - v(sgn)*vd/2}
-BINNB innb 0 V={vcm + v(sgn)*vd/2}
+* amplitude vd in even evaluations, vd2 in odd ones (the sign test: a full decision on vd, then
+* vd2 against it; u() is the unit step)
+BINPA inpa 0 V={vcm + v(sgn)*(vd*u(v(sgn)) + vd2*u(-v(sgn)))/2}
+BINNA inna 0 V={vcm - v(sgn)*(vd*u(v(sgn)) + vd2*u(-v(sgn)))/2}
+BINPB inpb 0 V={vcm - v(sgn)*(vd*u(v(sgn)) + vd2*u(-v(sgn)))/2}
+BINNB innb 0 V={vcm + v(sgn)*(vd*u(v(sgn)) + vd2*u(-v(sgn)))/2}
 XA vdd 0 clk inpa inna outpa outma dut
 XB vdd 0 clk inpb innb outpb outmb dut
 CPA outpa 0 {cload}

@@ -9,6 +9,7 @@ REPO = Path(__file__).resolve().parents[1]
 SPEC_FILE = REPO / "spec" / "comparator.yaml"
 UNMET_FILE = REPO / "spec" / "unmet.yaml"
 NETLISTS = ("schematic", "post-layout")
+VARIANTS = ("unhardened", "two", "four")      # the variants an unmet row may name (kusplit.circuit.netlist)
 GRADED_IDS = ("energy", "noise", "offset", "area", "strike_two")
 COMPARED_IDS = ("swing_gain_two", "swing_gain_four", "neg_strike_energy", "gain_loss")
 
@@ -69,7 +70,7 @@ def table(spec: dict) -> str:
     return "\n".join(out)
 
 
-PLANTED = ("mn1_finger", "mn1_half", "merged")      # planted faults of the campaign (kusplit.sim)
+PLANTED = ("mn1_finger", "mn1_half", "merged", "merged_extracted")   # planted faults (kusplit.sim)
 # checks of the project's own (not rows of the table) whose failure may be listed, each with the
 # test that asserts it still fails while it is listed
 CHECKS = ("memory_x_extracted",)      # tests/test_memory.py: |XP - XM| after reset, extracted
@@ -100,14 +101,20 @@ def unmet(path: Path = UNMET_FILE) -> list[dict]:
             raise SpecError(f"spec/unmet.yaml: '{e['row']}' is not a graded row")
         if e["netlist"] not in NETLISTS:
             raise SpecError(f"spec/unmet.yaml: netlist must be one of {NETLISTS}, not '{e['netlist']}'")
+        vs = e.get("variants", VARIANTS)
+        if not isinstance(vs, list | tuple) or not vs or set(vs) - set(VARIANTS):
+            raise SpecError(f"spec/unmet.yaml: variants must be a list of {', '.join(VARIANTS)}: {e}")
     keys = [(e["row"], e["netlist"]) if "row" in e else next((k, e[k]) for k in KINDS if k in e) for e in rows]
     if len(set(keys)) != len(keys):
         raise SpecError("spec/unmet.yaml: an entry appears twice")
     return rows
 
 
-def is_unmet(rid: str, netlist: str, path: Path = UNMET_FILE) -> bool:
-    return any(e.get("row") == rid and e.get("netlist") == netlist for e in unmet(path))
+def is_unmet(rid: str, netlist: str, path: Path = UNMET_FILE, variant: str | None = None) -> bool:
+    """Is the row listed as not met on this netlist (for this variant, if one is named: an entry
+    without `variants` holds for every variant)?"""
+    return any(e.get("row") == rid and e.get("netlist") == netlist
+               and (variant is None or variant in e.get("variants", VARIANTS)) for e in unmet(path))
 
 
 def is_unmet_fault(fid: str, path: Path = UNMET_FILE) -> bool:
@@ -123,7 +130,7 @@ def is_unmet_check(cid: str, path: Path = UNMET_FILE) -> bool:
 def entry_name(e: dict) -> tuple[str, str]:
     """(kind or row, what) of an unmet entry, for the printed list."""
     if "row" in e:
-        return e["row"], e["netlist"]
+        return e["row"], e["netlist"] + (f" ({', '.join(e['variants'])})" if "variants" in e else "")
     k = next(k for k in KINDS if k in e)
     return k, e[k]
 

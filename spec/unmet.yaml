@@ -8,24 +8,29 @@
 unmet:
   - row: energy
     netlist: post-layout
-    measured: "ff/1.32 V/125 C: 151.5 fJ two-path, 158.5 fJ unhardened (also 150.9 at fs and 150.1 at tt, 1.32 V/125 C), 169.1 fJ four-path (over 150 fJ at 10 of 45 points, every one at 1.32 V); with M5 = 1 um / 0.3 um on the present layouts (limit 150 fJ; issue 11's 135 fJ target is passed at 10, 14 and 16 of 45 points)"
+    measured: "ff/1.32 V/125 C: 159.0 fJ two-path, 165.4 fJ unhardened, 171.2 fJ four-path (CI corners, the drain-gated circuit of comparator redesign I; before it 151.5, 158.5 and 169.1 fJ). The drain-gated reset gates, the 8 um pair and the four output-reset halves put more on the drains than the clock inverter and CLKB took out: extracted two-path split drain resets 63.2 -> 95.2 fJ, latch 58.4 -> 63.2 fJ, clock inverter 29.5 -> 0 fJ (docs/hand-analysis.md section 10) (limit 150 fJ)"
     since: "3e9c13c"
-    owner: "issue 11 (sign-off redesign)"
+    owner: "Comparator redesign II"
   - row: noise
     netlist: post-layout
-    measured: "95 % upper bound over 0.6 mV at 5 of 12 points (two-path), 5 (unhardened), 3 (four-path), all at 125 C; two-path worst ff/1.2 V/125 C: 0.580 mV [0.503, 0.674] (320 decisions; in CI), then sf/1.2 V 0.649, ff/1.32 V and sf/1.32 V 0.629, tt/1.2 V 0.618; unhardened worst ff/1.2 V/125 C 0.659 [0.572, 0.768], four-path ff/1.08 V/125 C 0.546 [0.473, 0.636]; met at tt/1.32 V/125 C (two-path 0.508 [0.442, 0.588], estimate 0.540) (limit 0.6 mV)"
+    variants: [unhardened]
+    measured: "unhardened ff/1.2 V/125 C: 0.541 mV [0.469, 0.632] (320 decisions; in CI); its other CI points and every CI point of the two-path (worst upper bound 0.560, tt/1.32 V/125 C) and four-path (0.549) variants are met; the full post-layout grid of the present layouts has not been run (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
-    owner: "issue 11 (sign-off redesign)"
+    owner: "Comparator sign-off"
   - row: noise
     netlist: schematic
-    measured: "95 % upper bound over 0.6 mV at 11 of 12 points (unhardened, two-path) and 10 (four-path), bounds 0.609-0.978 mV; worst unhardened ff/1.32 V/125 C: 0.839 mV [0.726, 0.978]; two-path worst ff/1.32 V/125 C 0.738 [0.641, 0.862], at tt/1.32 V/125 C (in CI) 0.636 [0.552, 0.741], impulse-sensitivity estimate 0.677 mV, and at typical 0.530 [0.462, 0.616] (limit 0.6 mV)"
+    measured: "95 % upper bound over 0.6 mV for the two-path variant at ss/1.08 V/125 C: 0.633 mV [0.548, 0.743] and tt/1.32 V/125 C: 0.627 [0.544, 0.730] (320 decisions, in CI); met at typical (0.401 [0.350, 0.465]) and ff/1.32 V/-55 C (0.355 [0.309, 0.412]); unhardened and four-path at typical 0.426 [0.371, 0.495] and 0.444 [0.385, 0.515]. The schematic has no wiring on the drains and outputs and is noisier than the layout; its full grid has not been re-run for the present sizes (limit 0.6 mV)"
     since: "noise bench with every device (issue 10)"
-    owner: "issue 11 (sign-off redesign)"
+    owner: "Comparator sign-off"
   - fault: mn1_finger
-    measured: "not caught: one of the 8 fingers of MN1_0 dropped (12.5 % of its width) moves the 10-seed offset at typical to 8.86 mV rms (schematic, M5 1.5 um / 0.3 um), under the 10 mV limit; the same device at half its width (mn1_half, 20.3 mV) is caught. A systematic offset of one finger is a real defect the offset row cannot see at this limit: the row is not made stricter and the design is not weakened to catch it"
+    measured: "not caught: one of the 8 fingers of MN1_0 dropped (12.5 % of its width) moves the 10-seed offset at typical to 8.88 mV rms (sigma 3.29, mean +8.32; schematic, the sizes of comparator redesign I), under the 10 mV limit; the same device at half its width (mn1_half, 20.4 mV) is caught. A systematic offset of one finger is a real defect the offset row cannot see at this limit: the row is not made stricter and the design is not weakened to catch it"
     since: "input pair 8 um in 1 um fingers (comparator redesign I)"
     owner: "Honest gates I (planted faults as patches)"
+  - fault: merged
+    measured: "not caught on the schematic: the two-path comparator with its tail nodes merged keeps its struck output at 1.079 V or more at ss/1.08 V/-55 C over the 26 strikes of the sweep (tau_f 50 and 100 ps, 0-600 ps) and at the rail at the other CI points (limit 0.81 V there); swept at all 45 grid points it fails at none (lowest 1.078 V, ff/1.08 V/125 C, td 150 ps, tau_f 50 ps). The schematic has no drain wiring: with the sizes the extracted layout needs for the strike row (tail capacitor 14 um, tail resets 1.8 um, equaliser L 0.26 um) one merged tail still pulls the drains far enough. The same fault on the extracted netlist (merged_extracted) is caught: 0.16 V at td 100 ps, tau_f 100 ps (CI's post-layout form). The design is not weakened to catch it"
+    since: "comparator redesign I"
+    owner: "Honest gates I (planted faults as patches)"
   - check: memory_x_extracted
-    measured: "|XP - XM| at the end of the reset, input alternating +-1 mV, extracted layouts at ss/1.08 V/-55 C: 4.9 mV (unhardened), 4.4 mV (two-path), 4.5 mV (four-path) against the check's 1 mV (0.0 mV at ff/1.32 V/125 C; the schematic meets it at both points): the drain-gated equaliser is in weak inversion there. Its effect on the next decision is below 20 uV: with +-20 uV alternating every decision keeps the input's sign (tests/test_memory.py)"
+    measured: "|XP - XM| at the end of the reset, input alternating +-1 mV, extracted layouts at ss/1.08 V/-55 C: 4.5 mV (unhardened), 4.4 mV (two-path), 4.5 mV (four-path) against the check's 1 mV (0.0 mV at ff/1.32 V/125 C; the schematic meets it at both points): the drain-gated equaliser is in weak inversion there. Its effect on the next decision is below 20 uV: with +1 mV and -20 uV alternating every decision keeps the input's sign (tests/test_memory.py)"
     since: "drain-gated equaliser (comparator redesign I)"
     owner: "Comparator redesign II"

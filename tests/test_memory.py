@@ -73,12 +73,12 @@ def test_extracted_layout_has_no_memory(variant, extracted, build_dir):
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_extracted_layout_follows_an_alternating_20uV_input(variant, extracted, build_dir):
-    """What the latch nodes' residue does to the next decision: with +-20 uV alternating at
-    ss/1.08 V/-55 C every decision still has the input's sign."""
+def test_extracted_layout_decides_20uV_against_the_previous_1mV(variant, extracted, build_dir):
+    """What the latch nodes' residue does to the next decision: +1 mV (a full decision), then
+    -20 uV, alternating, at ss/1.08 V/-55 C: every decision still has the input's sign."""
     B.use_netlists(extracted)
     try:
-        r = M.run(variant, ng.OpPoint(*POINTS[0]), build_dir / "memory" / "pex_sign" / variant, vd=M.SIGN_VD)
+        r = M.run(variant, ng.OpPoint(*POINTS[0]), build_dir / "memory" / "pex_sign" / variant, vd2=M.SIGN_VD)
     finally:
         B.use_netlists(None)
     assert M.sign_verdict(r) == [], r

@@ -111,7 +111,11 @@ def test_ngspice_applies_the_generated_noise_with_its_density(env, build_dir):
     # every sample is a simulator time point (within the 10-digit time resolution of the
     # file), and ngspice applies the generated value there
     f = np.loadtxt(work / "noise.txt")
-    tg, ag = f[1:, 0], f[1:, 1]
+    # the file ends with two zero rows, one grid step and one clock period after the last sample
+    # (the file source's restart falls after the bench's stop time)
+    assert not f[-2:, 1:].any() and f[-2, 0] == pytest.approx(f[-3, 0] + w.nt, abs=1e-14)
+    assert f[-1, 0] == pytest.approx(f[-3, 0] + G.TCLK, abs=1e-14)
+    tg, ag = f[1:-2, 0], f[1:-2, 1]
     i = np.clip(np.searchsorted(t, tg), 1, len(t) - 1)
     miss = np.minimum(np.abs(t[i] - tg), np.abs(t[i - 1] - tg))
     assert miss.max() < 1e-14, miss.max()

@@ -4,8 +4,8 @@ The layouts are built and extracted with Magic (kit magicrc); DRC, LVS and the s
 on the same layouts are tests/test_layout.py.  The post-layout form of the characterisation campaign then runs on
 the extracted netlists: typical and the four extreme corners, 10-seed Monte Carlo, positive
 strikes, transient noise for the graded two-path variant at typical, ss/1.08 V/125 C,
-tt/1.32 V/125 C (with the cross-checks there) and ff/1.2 V/125 C (its worst point on the full
-grid).  A graded row on the one list of figures not
+tt/1.32 V/125 C (with the impulse-sensitivity cross-check there) and ff/1.2 V/125 C (its worst point on the full
+grid), and for the unhardened variant at ff/1.2 V/125 C, where its noise fails.  A graded row on the one list of figures not
 yet met (spec/unmet.yaml) must still fail; every other row must pass.
 """
 
@@ -47,8 +47,8 @@ def test_device_check_catches_a_missized_device(extracted):
 ROWS = ("energy", "noise", "offset", "strike_two")
 
 
-def _expect(r):
-    if S.is_unmet(r["id"], "post-layout"):
+def _expect(r, variant=None):
+    if S.is_unmet(r["id"], "post-layout", variant=variant):
         assert r["status"] == "FAIL", ("listed as unmet but passes: take it off spec/unmet.yaml", r)
     else:
         assert r["status"] == "PASS", r
@@ -60,7 +60,7 @@ def test_two_path_post_layout_row(post, build_dir, rid):
     extracted two-path comparator still meets the table): every graded row at the CI corners."""
     two = {**post, "variants": {"two": post["variants"]["two"]}}
     out = check.rows(two, build_dir / "layout")
-    _expect([r for r in out["graded"] if r["id"] == rid][0])
+    _expect([r for r in out["graded"] if r["id"] == rid][0], "two")
 
 
 @pytest.mark.parametrize("rid", ROWS)
@@ -71,13 +71,13 @@ def test_post_layout_row_for_every_variant(post, build_dir, rid):
 
 def test_post_layout_noise_simulated_the_extracted_devices(post):
     """The noise model of every post-layout point was built from the extracted netlist (its
-    devices are Magic's instances, fingers merged), and the cross-checks hold there."""
+    devices are Magic's instances, fingers merged), and the impulse-sensitivity cross-check holds there."""
     for n in post["variants"]["two"]["noise"]:
         inst = [i for r in n["model"]["devices"] for i in r["instances"]]
         assert inst and not any(i.upper().startswith("XM") for i in inst), inst[:5]
         assert max(len(r["instances"]) for r in n["model"]["devices"]) >= 4      # input pair fingers
     out = check.rows(post)
-    assert [(x["what"], x["ok"]) for x in out["xchecks"]] == [("all devices", True), ("input pair only", True)]
+    assert [(x["what"], x["ok"]) for x in out["xchecks"]] == [("all devices", True)]
 
 
 def test_post_layout_area_row_passes(post, build_dir):
@@ -108,6 +108,8 @@ def test_post_layout_noise_measured_at_the_worst_point_of_the_full_grid(post):
     assert POST_NOISE_WORST in GRID and POST_NOISE_WORST[2] == max(p[2] for p in GRID)
     got = {n["label"] for n in post["variants"]["two"]["noise"]}
     assert got == {label(p) for p in (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, got
+    got = {v: [n["label"] for n in post["variants"][v]["noise"]] for v in ("unhardened", "four")}
+    assert got == {"unhardened": [label(POST_NOISE_WORST)], "four": []}, got
 
 
 def test_post_layout_merged_tails_fault_fails_strike_row(post, build_dir):
@@ -119,4 +121,21 @@ def test_post_layout_merged_tails_fault_fails_strike_row(post, build_dir):
         ("ss/1.08 V/-55 C", "merged_extracted", "window", 6, 2)]
     out = check.rows(post, build_dir / "layout")
     f = [f for f in out["faults"] if f["row"] == "strike_two"]
-    assert len(f) == 1 and f[0]["caught"], f
+    assert len(f) == 1 and f[0]["id"] == "merged_extracted", f
+    assert f[0]["caught"] != S.is_unmet_fault("merged_extracted"), f
+
+
+def test_sweep_deck_agrees_with_one_strike_deck_where_the_extracted_fault_is_sensitive(post):
+    """The extracted merged tails at ss/1.08 V/-55 C: the one-strike deck at the worst strike time
+    of each tau_f agrees with the sweep deck within 5 mV, and the window's outputs span more than
+    0.1 V, some between the rails: the strike time moves them (the schematic's merged tails no
+    longer fail, so this comparison is made here).  Each strike's charge back to 71 fC."""
+    from kusplit.sim.benches import STRIKE_AGREE_V
+    e = post["faults"]["merged_strike"][0]
+    assert all(s["q_ok"] for s in e["strikes"]), e["strikes"]
+    for c in e["confirm"]:
+        s = [s for s in e["strikes"] if (s["td_ps"], s["tauf_ps"]) == (c["td_ps"], c["tauf_ps"])][0]
+        assert abs(s["out_win_v"] - c["out_win_v"]) <= STRIKE_AGREE_V, (s, c)
+    outs = [s["out_win_v"] for s in e["strikes"]]
+    assert any(0.1 * e["vdd"] < v < 0.9 * e["vdd"] for v in outs + [c["out_win_v"] for c in e["confirm"]]), outs
+    assert max(outs) - min(outs) > 0.1, outs

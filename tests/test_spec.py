@@ -107,3 +107,18 @@ def test_unmet_list_holds_failing_checks(tmp_path):
         f.write_text(bad)
         with pytest.raises(spec.SpecError):
             spec.unmet(f)
+
+
+def test_unmet_row_may_name_its_variants(tmp_path):
+    """An unmet row may name the variants it fails for (none named: every variant); a variant
+    not on the list passes that row, an unknown or empty list is refused."""
+    f = tmp_path / "u.yaml"
+    f.write_text("unmet:\n  - {row: noise, netlist: post-layout, variants: [unhardened], measured: x}\n"
+                 "  - {row: energy, netlist: post-layout, measured: y}\n")
+    assert spec.is_unmet("noise", "post-layout", f) and spec.is_unmet("noise", "post-layout", f, variant="unhardened")
+    assert not spec.is_unmet("noise", "post-layout", f, variant="two")
+    assert spec.is_unmet("energy", "post-layout", f, variant="four")
+    for bad in ("[nokit]", "[]", "two"):
+        f.write_text(f"unmet:\n  - {{row: noise, netlist: post-layout, variants: {bad}, measured: x}}\n")
+        with pytest.raises(spec.SpecError):
+            spec.unmet(f)

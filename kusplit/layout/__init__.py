@@ -52,12 +52,12 @@ PAIRS = (("INP", "INN"), ("DIM", "DIP"), ("XP", "XM"), ("OUTP", "OUTM"))
 # cluster orders the router tries (0: the largest clusters first; others reshuffled); the routing
 # with the least estimated weighted capacitance is kept (it tracks the extracted energy: over 16
 # orders, r = 0.8-0.9, about 1 fJ per unit of cost at ff/1.32 V/125 C, two-path).  Each order is
-# followed by the router's rip-up-and-reroute pass.  For the layout with the four output-reset
-# halves the costs of the first 64 orders were 35.6-46 (two-path; orders 19, 25, 50 do not route
-# it), 42.9-63 (four-path) and 44.7-55 (unhardened); of the cheapest six to eight per variant,
-# extracted, order 7 gave the two-path its least energy (153.4 fJ, against 153.4-156.9), order 27
-# the four-path (165.4 fJ, 165.4-168.6) and order 33 the unhardened one (160.7 fJ, 160.7-164.7),
-# and each is the cheapest of the three for its own variant.
+# followed by the router's rip-up-and-reroute pass.  Chosen on the layout with the four
+# output-reset halves, before the equaliser was lengthened: the costs of the first 64 orders were
+# 35.6-46 (two-path; orders 19, 25, 50 do not route it), 42.9-63 (four-path) and 44.7-55
+# (unhardened); of the cheapest six to eight per variant, extracted, order 7 gave the two-path the
+# least energy, order 27 the four-path and order 33 the unhardened one (spreads of 3.5, 3.2 and
+# 4.0 fJ), and each is the cheapest of the three for its own variant.  Not re-run per order since.
 ROUTE_SEEDS = (7, 27, 33)
 # the image of path k under the block's point symmetry (rotation by 180 degrees)
 PATH_IMAGE = {1: {0: 0}, 2: {0: 1, 1: 0}, 4: {0: 3, 1: 2, 2: 1, 3: 0}}

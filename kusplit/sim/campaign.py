@@ -5,8 +5,12 @@ transient noise at typical for every variant and, for the two-path variant, at t
 corners and the hot corner tt/1.32 V/125 C (with the cross-checks there: input pair alone and
 the impulse-sensitivity estimate); 10-seed Monte Carlo offset at typical; the planted faults.
 Post-layout CI form: the same on the extracted layouts, transient noise for the graded
-two-path variant at typical, ss/1.08 V/125 C, tt/1.32 V/125 C (cross-checks there) and
-ff/1.2 V/125 C, where the full grid puts the extracted two-path's noise highest.
+two-path variant at typical, ss/1.08 V/125 C, tt/1.32 V/125 C (the impulse-sensitivity
+cross-check there; the input-pair-only cross-check, a check of the noise model's attribution,
+runs on the schematic only, to keep `make test` within its hour on 2 cores: it took 144 s of
+CPU in the post-layout form) and
+ff/1.2 V/125 C, where the full grid put the extracted two-path's noise highest; and the
+unhardened variant's there, where its 95 % bound is over the limit (spec/unmet.yaml).
 Full form: energy, strikes and the .noise screen over the 45-point grid; transient noise at
 typical, the extremes, the hot 1.32 V/125 C corners and the 4 grid points with the largest
 .noise estimate per variant (cross-checks, and the previous TRNOISE bench for comparison, at
@@ -89,8 +93,9 @@ FORMS = {
     # post-layout CI form: the short corners; transient noise only for the graded two-path
     # variant; no negative strikes (compared, not graded: the schematic run reports them); the
     # merged-tails fault on the extracted netlist at the sweep point only
-    "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST)}, noise_all=(),
-                 xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
+    "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST),
+                                      "unhardened": (POST_NOISE_WORST,)}, noise_all=(),
+                 xcheck={("two", HOT)}, pre=False, trnoise=False, noise_extra=0,
                  mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
                  fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
                  fault_window=True),
@@ -186,7 +191,7 @@ def run(form: str = "short", root: Path = RESULTS, workers: int | None = None,
                 continue
             x = (v, pt) in cfg["xcheck"]
             npnt = NoisePoint(v, pt, NOISE_DECISIONS, work / v / "noise" / tag(pt), ac[pt], source,
-                              pre=x, isf=x, trnoise=x and cfg["trnoise"])
+                              pre=x and cfg.get("pre", True), isf=x, trnoise=x and cfg["trnoise"])
             points[(v, pt)] = npnt
             for job in npnt.jobs():
                 pool.add(*job)

@@ -356,7 +356,7 @@ def strike_fault(r, entries: list, plan: dict | None, source: str) -> dict:
     detail = (f"fails the strike row at {len(failing)} of {len(xs)} points run; " + "; ".join(lines)
               + ("; NOT GRADABLE: " + "; ".join(problems) if problems else ""))
     return {"fault": "two-path, tail nodes merged" + (" (extracted netlist)" if source == "post-layout" else ""),
-            "row": "strike_two", "caught": caught, "detail": detail,
+            "id": "merged_extracted" if source == "post-layout" else "merged", "row": "strike_two", "caught": caught, "detail": detail,
             "n_fail": len(failing), "n_points": len(xs), "failing": failing, "xchecks": xc}
 
 

@@ -14,11 +14,11 @@ extracted layouts at ss/1.08 V/-55 C it fails (4.4-4.9 mV after a full decision:
 equaliser is in weak inversion there, its source and drain near the PMOS threshold); it is
 listed on spec/unmet.yaml (check memory_x_extracted) and its test asserts that it still fails.
 
-What that residue does to the next decision is measured directly by the sign test: the input
-alternating +-SIGN_VD (20 uV, fifty times below the 1 mV bench) at ss/1.08 V/-55 C, where the
-comparator does not reach the rails within the evaluation, and every winning output must end
-above every losing one (sign_verdict): the previous decision, opposing the present input in every
-cycle, must not win.
+What that residue does to the next decision is measured directly by the sign test: +1 mV in
+the even evaluations (a full decision, which leaves the residue) and -SIGN_VD (20 uV, fifty times
+less) in the odd ones, copy B the opposite signs, at ss/1.08 V/-55 C, where 20 uV does not take
+the outputs to the rails within the evaluation; every winning output must end above every losing
+one (sign_verdict): the previous decision, opposing the present input, must not win.
 """
 from __future__ import annotations
 
@@ -33,15 +33,16 @@ FULL_DRAIN = 0.99
 FULL_VT = 0.01
 FULL_X_V = 1e-3
 NWARM, NCHECK = 2, 6          # cycles after the DC point before checking; cycles checked
-SIGN_VD = 20e-6               # V, the sign test's alternating input
+VD = 1e-3                     # V, the input of every evaluation (of the even ones in the sign test)
+SIGN_VD = 20e-6               # V, the sign test's input in the odd evaluations
 KEYS = ("win_min", "lose_max", "rst_out_max", "rst_drain_min", "rst_vt_max", "rst_x_max",
         "ncheck_done", "vddv")
 
 
-def run(variant: str, op: ng.OpPoint, work: Path, vd: float | None = None) -> dict:
-    """One run of benches/memory.cir on the netlist the benches use (schematic or extracted);
-    vd: the alternating input (the deck's 1 mV if None)."""
-    extra = {} if vd is None else {"vd": f"{vd:g}"}
+def run(variant: str, op: ng.OpPoint, work: Path, vd2: float = VD) -> dict:
+    """One run of benches/memory.cir on the netlist the benches use (schematic or extracted):
+    +VD in even evaluations, -vd2 in odd ones (copy B the opposite signs)."""
+    extra = {"vd": f"{VD:g}", "vd2": f"{vd2:g}"}
     op = ng.OpPoint(op.corner, op.vdd, op.temp, op.mismatch, op.seed,
                     {**op.params, "npath": nl.VARIANTS[variant], "nwarm": NWARM, "ncheck": NCHECK, **extra})
     r = ng.run("memory.cir", work, B.netlist(variant), op)
@@ -80,7 +81,7 @@ def x_failure(r: dict) -> str | None:
 
 
 def sign_verdict(r: dict) -> list[str]:
-    """The sign test (run with vd = SIGN_VD): every winning output ended above every losing one
+    """The sign test (run with vd2 = SIGN_VD): every winning output ended above every losing one
     over the checked cycles of both copies.  A missing figure or a short run fails."""
     missing = [k for k in ("win_min", "lose_max", "ncheck_done") if k not in r]
     if missing:

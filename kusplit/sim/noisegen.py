@@ -102,11 +102,17 @@ def write(workdir: Path, ports: list[tuple[str, str]], window: Window, a: np.nda
     if len(ports) != ndev:
         raise NoiseGenError(f"{len(ports)} ports for {ndev} noise waveforms")
     g = window.grid
-    t = np.concatenate([np.zeros(1)] + [EDGE0 + TCLK * (first_cycle + c) + g for c in range(ncyc)])
+    # the last noisy sample is followed by a zero one grid step later and another a clock period
+    # later: ngspice's file source starts over from the file's first line after its last one, and
+    # that restart inside the transient once stopped a run with "timestep too small" at the
+    # restart (schematic two-path, tt/1.32 V/125 C); now it comes after the bench's stop time
+    t_last = EDGE0 + TCLK * (first_cycle + ncyc - 1) + g[-1]
+    tail = np.array([t_last + window.nt, t_last + TCLK])
+    t = np.concatenate([np.zeros(1)] + [EDGE0 + TCLK * (first_cycle + c) + g for c in range(ncyc)] + [tail])
     lines = [f"* {ndev} drain-source noise currents, cycles {first_cycle}..{first_cycle + ncyc - 1}, "
              f"grid {window.nt * 1e12:.4f} ps, written by kusplit"]
     for i, (name, idx) in enumerate(files(ndev)):
-        cols = [t] + [np.concatenate([[0.0]] + [a[k, c] for c in range(ncyc)]) for k in idx]
+        cols = [t] + [np.concatenate([[0.0]] + [a[k, c] for c in range(ncyc)] + [[0.0, 0.0]]) for k in idx]
         np.savetxt(Path(workdir) / name, np.column_stack(cols), fmt="%.9e")
         zeros = " ".join("0" for _ in idx)
         ones = " ".join("1" for _ in idx)

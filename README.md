@@ -72,37 +72,43 @@ own. The extracted devices are checked against the schematic (count, W, L, dummi
 The figures not yet met are on one list, `spec/unmet.yaml`, which CI and `kusplit check` print;
 the tests of a row on it assert that the row still fails, every other row must pass.
 
+Circuit (comparator redesign I, docs/hand-analysis.md section 10): the output resets, the latch
+equaliser and the tail-capacitor resets are gated by the preamplifier drains, each in two halves,
+one on each drain; there is no clock inverter and no CLKB net; CLK drives only the drain resets
+and the tail switches.
+
 Layout: the block is point symmetric (docs/layout.md): DRC 0 on the kit's full deck
-(`--no_density`), LVS match, separation rule met, area 390.1 µm² (unhardened, two-path) and
-396.4 µm² (four-path), and the extracted layouts have no systematic offset (trip points
-0 ± 0.002 mV).  The tail switch M5 is a current limiter (1 µm / 0.3 µm in all;
-docs/hand-analysis.md section 9).
+(`--no_density`), LVS match, separation rule met, area 339.5 µm² (unhardened), 389.8 µm²
+(two-path) and 384.0 µm² (four-path), and the extracted layouts have no systematic offset (trip
+points 0 ± 0.002 mV).
 
 Noise is measured with every device's noise (input pair, drain resets, latch input PMOS,
-cross-coupled pairs, equaliser, output resets, tail, clock inverter), each sized by its own
-`.noise` along the evaluation, from seeded samples (the same command gives the same decisions),
-320 decisions per point, and graded by the 95 % upper bound of the fitted sigma
-(docs/noise-bench.md; the datasheets list every point and each device's contribution).
+cross-coupled pairs, equaliser, output resets, tail), each sized by its own `.noise` along the
+evaluation, from seeded samples (the same command gives the same decisions), 320 decisions per
+point, and graded by the 95 % upper bound of the fitted sigma (docs/noise-bench.md).
 
-Post-layout (Magic extraction), full grid (45 corners for energy and strike, 40-seed Monte Carlo
-at three corners, transient noise at 12 points per variant; `docs/check-report.md`): offset
-(40 seeds: rms 4.93 mV worst), strike (0.96 V at ss/1.08 V/−55 °C against 0.81 V) and area
-pass.  **Energy FAILS at ff/1.32 V/125 °C: 151.5 fJ (two), 158.5 fJ (unhardened), 169.1 fJ
-(four)** against 150 fJ (the four-path over 150 fJ at 10 of 45 points, all at 1.32 V) — the
-extracted energy is 1.88–2.05× the schematic's 80–83 fJ there, wiring capacitance
-(docs/layout.md).  **Noise FAILS at 5 (two,
-unhardened) and 3 (four) of the 12 points, all at 125 °C**: the two-path's worst is
-ff/1.2 V/125 °C, 0.580 mV [0.503, 0.674] (in CI); it is met at tt/1.32 V/125 °C (0.508 mV
-[0.442, 0.588], impulse-sensitivity estimate 0.540 mV), typical and ff/1.32 V/−55 °C.
-Compared, not graded (two-path, extracted): decision delay 642 ps at typical and 1.32 ns at
-ss/1.08 V/−55 °C; highest clock deciding 1 mV at typical 0.736 GHz (the paper: 1 GHz); clock
-input 32.9 fJ at typical.
+Post-layout (Magic extraction), the CI corners (typical and the four extremes; noise also at
+tt/1.32 V/125 °C and ff/1.2 V/125 °C; docs/layout.md has every variant before and after the
+redesign): strike row 0.862 V at ss/1.08 V/−55 °C against 0.81 V (the lowest over τ_f = 50 and
+100 ps and 13 strike times, 0–600 ps: stricter than the brief's case), offset (10 seeds) and area
+pass; the two-path noise passes at every CI point (worst 0.481 mV [0.419, 0.560] at
+tt/1.32 V/125 °C).  **Energy FAILS at ff/1.32 V/125 °C: 159.0 fJ (two), 165.4 fJ (unhardened),
+171.2 fJ (four)** against 150 fJ, more than before the redesign (151.5 / 158.5 / 169.1 fJ): the
+drain-gated reset gates and the sizes the strike row needed put more on the drains than the
+clock inverter took out.  **Noise FAILS for the unhardened variant at ff/1.2 V/125 °C** (0.541 mV
+[0.469, 0.632]).  The full post-layout grid of the present layouts has not been run:
+`docs/check-report.md` and the datasheets still show the full grid of 3d459ed (before the
+redesign).  Compared, not graded (two-path, extracted): decision delay 697 ps at typical and
+1.55 ns at ss/1.08 V/−55 °C; highest clock deciding 1 mV at typical 0.693 GHz (the paper: 1 GHz).
 
-Schematic, full grid: energy 83 fJ worst, offset (40 seeds) rms 5.2 mV worst, strike 1.08 V
-worst — PASS; **noise FAILS at 10–11 of 12 points per variant (bounds 0.61–0.98 mV; worst
-unhardened ff/1.32 V/125 °C, 0.839 mV [0.726, 0.978])**: the schematic has no wiring
-capacitance on the drains and outputs, so it is noisier than the layout.
+Schematic, CI corners: energy 93.1 fJ (two-path) at ff/1.32 V/125 °C, offset (10 seeds) 5.1 mV rms
+worst, strike 1.08 V — PASS; **noise FAILS for the two-path variant at ss/1.08 V/125 °C
+(0.633 mV [0.548, 0.743]) and tt/1.32 V/125 °C (0.627 [0.544, 0.730])**: the schematic has no
+wiring capacitance on the drains and outputs, so it is noisier than the layout.  The planted
+merged-tails fault is caught on the extracted netlist (0.16 V) but not on the schematic, where
+one merged tail with these sizes still decides at every one of the 45 grid points.
 
-The sign-off redesign (issue 11) has not reached its targets (energy ≤ 135 fJ, every noise
-bound ≤ 0.6 mV, area ≤ 320 µm²): what was tried and measured is in docs/hand-analysis.md
-section 9 and docs/layout.md; `make` therefore ends with CHECK FAIL.
+Also on the list: the one-finger fault of the input device (a systematic offset under the 10 mV
+limit, not caught), and the extracted latch nodes' reset residue (4.4–4.5 mV against the memory
+check's 1 mV at ss/1.08 V/−55 °C; a 20 µV input against the previous 1 mV decision is still
+decided right).  `make` therefore ends with CHECK FAIL.

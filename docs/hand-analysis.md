@@ -41,24 +41,25 @@ Evaluation is CLK high (2 ns at 250 MHz).
 <!-- handcalc:begin -->
 | quantity | tt 1.2 V 27 C | ss 1.08 V 125 C | ff 1.32 V -55 C | ss 1.08 V -55 C |
 |---|---|---|---|---|
-| Cp per drain (fF) | 15.83 | 15.87 | 15.85 | 15.87 |
-| C_tail, whole (fF) | 254 | 239 | 269 | 247 |
-| input pair cut-off V_s,f (V) | 0.390 | 0.414 | 0.378 | 0.262 |
-| tail current I_t, all paths (uA) | 131.2 | 70.1 | 213.2 | 111.9 |
-| gm/Id at Vs = 0 / at I_t/2 per side (1/V) | 5.7 / 11.6 | 5.2 / 11.9 | 5.8 / 11.3 | 8.1 / 14.1 |
-| integration to latch turn-on 2 Cp dV/I_t (ps) | 88 | 158 | 53 | 146 |
-| drain drop the tail allows C_t V_s,f/2Cp (V) | 3.13 | 3.11 | 3.20 | 2.04 |
-| drain drop, rail-limited (V) | 1.07 | 0.95 | 1.18 | 0.96 |
+| Cp per drain (fF) | 19.19 | 19.25 | 19.19 | 19.25 |
+| of which the drain-gated reset gates (fF) | 2.18 | 2.18 | 2.18 | 2.18 |
+| C_tail, whole (fF) | 356 | 335 | 377 | 346 |
+| input pair cut-off V_s,f (V) | 0.400 | 0.427 | 0.385 | 0.272 |
+| tail current I_t, all paths (uA) | 200.9 | 107.6 | 325.7 | 174.8 |
+| gm/Id at Vs = 0 / at I_t/2 per side (1/V) | 5.6 / 11.1 | 5.2 / 11.4 | 5.8 / 10.8 | 8.0 / 13.4 |
+| integration to latch turn-on 2 Cp dV/I_t (ps) | 69 | 124 | 42 | 113 |
+| drain drop the tail allows C_t V_s,f/2Cp (V) | 3.71 | 3.71 | 3.78 | 2.44 |
+| drain drop, rail-limited (V) | 1.08 | 0.97 | 1.20 | 0.97 |
 | latch PMOS turn-on |Vgs| at 0.5 uA (V) | 0.363 | 0.348 | 0.358 | 0.515 |
-| preamp gain at latch turn-on (V/V) | 4.2 | 4.1 | 4.0 | 7.2 |
-| energy: drains / latch / CLKB (fJ) | 40.5 / 9.4 / 6.7 | 32.7 / 7.6 / 5.5 | 49.4 / 11.3 / 8.2 | 32.8 / 7.6 / 5.5 |
-| **energy per comparison (fJ)** | 57 | 46 | 69 | 46 |
-| **input-referred noise (mV rms)** | 0.48 | 0.56 | 0.42 | 0.30 |
-| offset: pair Vt / pair beta / latch (mV) | 5.0 / 0.6 / 1.4 | 5.0 / 0.5 / 1.5 | 5.0 / 0.6 / 1.5 | 5.0 / 0.5 / 0.8 |
-| **offset sigma (mV)** | 5.3 | 5.3 | 5.3 | 5.1 |
-| tail step 71 fC on C_t, C_t/2, C_t/4 (V) | 0.28 / 0.56 / 1.12 | 0.30 / 0.59 / 1.19 | 0.26 / 0.53 / 1.06 | 0.29 / 0.58 / 1.15 |
-| drain drop left when struck: unhardened / one of 2 / one of 4 (V) | 0.83 / 0.96 / 1.03 | 0.73 / 0.85 / 0.92 | 0.95 / 1.07 / 1.14 | 0.00 / 0.86 / 0.92 |
-| latch fires (drop left > turn-on): unhardened / two / four | yes / yes / yes | yes / yes / yes | yes / yes / yes | NO / yes / yes |
+| preamp gain at latch turn-on (V/V) | 4.0 | 4.0 | 3.9 | 6.9 |
+| energy: drains / latch (fJ) | 49.9 / 9.4 | 40.3 / 7.6 | 60.7 / 11.3 | 40.4 / 7.6 |
+| **energy per comparison (fJ)** | 59 | 48 | 72 | 48 |
+| **input-referred noise (mV rms)** | 0.44 | 0.52 | 0.39 | 0.28 |
+| offset: pair Vt / pair beta / latch (mV) | 4.4 / 0.5 / 1.5 | 4.4 / 0.5 / 1.5 | 4.4 / 0.5 / 1.6 | 4.4 / 0.4 / 0.9 |
+| **offset sigma (mV)** | 4.6 | 4.7 | 4.7 | 4.5 |
+| tail step 71 fC on C_t, C_t/2, C_t/4 (V) | 0.20 / 0.40 / 0.80 | 0.21 / 0.42 / 0.85 | 0.19 / 0.38 / 0.75 | 0.21 / 0.41 / 0.82 |
+| drain drop left when struck: unhardened / one of 2 / one of 4 (V) | 0.99 / 0.99 / 1.05 | 0.88 / 0.88 / 0.94 | 1.10 / 1.10 / 1.16 | 0.60 / 0.88 / 0.94 |
+| latch fires (drop left > turn-on): unhardened / two / four | yes / yes / yes | yes / yes / yes | yes / yes / yes | yes / yes / yes |
 <!-- handcalc:end -->
 
 ## 2. The paper's figures, recomputed
@@ -432,9 +433,42 @@ More tail current pulls the drains down faster but costs noise (the current limi
 section 9); wider tail resets shunt more of a strike at the start to ground while the drains
 are still high, at 2.5–3.5 fJ per 0.6 µm of gate on the drains; a larger C_t adds capacity.
 Input pair 6 µm instead of 8 µm: 0.617 V struck (0.635 with 8 µm) for 6 fJ less; a latch
-twice as strong (cross-coupled PMOS and NMOS): 0.635–0.662 V for 7–11 fJ more.  Kept: M5 1.5 µm,
-M5R 1.8 µm, C_t 14 µm (sizing table).  None of the candidates meets the energy row together with
-the strike row on this layout: the energy is on `spec/unmet.yaml`.
+twice as strong (cross-coupled PMOS and NMOS): 0.635–0.662 V for 7–11 fJ more.  M5 1.5 µm,
+M5R 1.8 µm and C_t 14 µm were taken to the layout.
+
+**The equaliser holds the latch back.**  Laid out (commit 58f3dc6, the four output-reset halves
+wired), those sizes measured 0.788 V struck at ss / 1.08 V / −55 °C (τ_f = 50 ps, at the start;
+limit 0.81 V), the unstruck output only 1.063 V at the end of the evaluation there (decision
+delay 1.74 ns of the 2 ns), 159.4 fJ at ff / 1.32 V / 125 °C: the wiring of the new devices
+took the margin the edit study had shown.  The equaliser halves MN14/MN14B are gated by the
+drains too: they short XP to XM until *both* drains are below the NMOS threshold, so they fight
+the latch's regeneration on X for as long as the output resets hold the outputs.  They only have
+to equalise a few fF in the 2 ns reset.  Sizes edited in that extraction (wiring unchanged;
+lowest struck output over 8 strikes, td 0–150 ps at both τ_f, ss / 1.08 V / −55 °C; energy at
+ff / 1.32 V / 125 °C; noise 320 decisions at ff / 1.2 V / 125 °C):
+
+| change from the landed sizes | struck (V) | unstruck (V) | energy (fJ) | noise (mV) |
+|---|---|---|---|---|
+| none (M5 1.5 µm, M5R 1.8 µm, C_t 14 µm, equaliser L 0.13 µm) | 0.788 | 1.063 | 159.4 | 0.484 [0.421, 0.563] |
+| M5 2 µm / 2.5 µm | 0.823 / 0.849 | 1.044 / 1.018 | 159.6 / 160.2 | – |
+| M5R 2.4 µm | 0.846 | 1.061 | 162.0 | – |
+| C_t 18 µm (does not fit the area) | 0.974 | 1.047 | 161.9 | – |
+| output resets L 0.26 µm | 0.690 | 0.694 | 162.2 | – |
+| equaliser L 0.195 / 0.26 / 0.39 µm | 0.880 / 0.962 / 0.986 | 1.079 / 1.080 / 1.080 | 160.0 / 160.6 / 161.7 | – / 0.494 [0.429, 0.575] / – |
+| equaliser L 0.26 µm, M5R 1.2 µm | 0.834 | 1.080 | 158.0 | – |
+| equaliser L 0.26 µm, M5 1 µm / C_t 12 µm | 0.792 / 0.794 | 1.080 / 1.080 | 161.5 / 159.0 | – |
+| **equaliser L 0.26 µm, M5R 1.2 µm, M5 2 µm** | **0.927** | **1.080** | **158.2** | **0.469 [0.408, 0.547]** |
+
+(Longer output resets hold the outputs harder: the unstruck comparator no longer decides.)
+The last row was laid out first (equaliser L 0.26 µm, M5R 1.2 µm, M5 2 µm): struck 0.854 V,
+157.3 fJ, but the noise at ss / 1.08 V / 125 °C, which the table above had not measured, was
+0.534 mV [0.458, 0.627] (two-path) and the unhardened variant's at ff / 1.2 V / 125 °C 0.618
+[0.533, 0.729]: the larger tail current ends the integration sooner.  On that extraction, edited
+back to M5 1.5 µm: struck 0.782 V, noise 0.397 [0.346, 0.461] at ss / 1.08 V / 125 °C and 0.425
+[0.370, 0.493] at ff / 1.2 V / 125 °C; with M5R 1.8 µm as well: 0.859 V, 0.394 [0.343, 0.457]
+and 0.416 [0.362, 0.482], 159.5 fJ.  **Kept: equaliser L 0.26 µm, M5 1.5 µm, M5R 1.8 µm,
+C_t 14 µm** (sizing table), laid out and measured in the table below.  None of the candidates
+meets the energy row: it is on `spec/unmet.yaml`.
 
 **Energy, split by the device group that draws it** (`python -m kusplit.sim.energysplit
 --post-layout`: each device terminal on VDD through a 0 V source of its group; over whole cycles
@@ -448,6 +482,8 @@ ff / 1.32 V / 125 °C, 1 mV, two-path:
 | schematic, first build (8 µm pair, 12 µm C_t) | 57.7 | 28.2 | – | 0.5 | 86.4 |
 | extracted, before (3d459ed) | 63.2 | 58.4 | 29.5 | 0.4 | 151.5 |
 | extracted, first build (5692149) | 90.7 | 53.8 | – | 0.5 | 145.0 |
+| schematic, present sizes (equaliser L 0.26 µm, M5 1.5 µm, M5R 1.8 µm, C_t 14 µm) | 62.4 | 30.1 | – | 0.6 | 93.1 |
+| extracted, present layout | 95.2 | 63.2 | – | 0.6 | 159.0 |
 
 On the schematic the clock inverter's 9.9 fJ go and the reset gates on the drains bring 7.7 fJ
 back (the drains now charge the gates of the output resets, the equaliser and the tail resets);
@@ -457,4 +493,30 @@ the wiring to the reset gates on the drain trunks).  The issue's estimate (145 �
 6 µm pair, 130 fJ with 8 µm) was made on the schematic with the landed layout's extracted
 capacitor network and CLKB's couplings removed; the first build measured 145.0 fJ (138.2 fJ with
 the pair edited to 6 µm in the same extraction), 8–14 fJ above the estimate, about the drain
-wiring and reset-gate charge the estimate did not have.
+wiring and reset-gate charge the estimate did not have.  The present layout measures 159.0 fJ,
+23–29 fJ above the estimate and 7.5 fJ above the layout before this redesign (151.5 fJ): what
+the strike row and the decision at ss / 1.08 V / −55 °C needed after extraction went onto the
+drains — the four output-reset halves (one per output had not decided), the larger tail
+current and tail resets, the longer equaliser — and the drain resets now draw 95.2 fJ against
+63.2 fJ before, more than the 29.5 fJ of the clock inverter they replaced.  The unhardened and
+four-path variants: 165.4 and 171.3 fJ (158.5 and 169.1 before).  The energy row is further from
+its limit than before; the noise row gained.
+
+**Laid out and measured** (commit 179590d; `kusplit signoff`, then `kusplit bench --post-layout
+--noise-every-variant`; every variant before and after in docs/layout.md).  Extracted, at the
+CI corners: energy at ff / 1.32 V / 125 °C 159.0 fJ two-path (151.5 before), 165.4 unhardened,
+171.2 four-path — the row fails, by more than before; noise, highest 95 % bound 0.560 mV
+two-path (tt / 1.32 V / 125 °C; 0.674 before, at ff / 1.2 V / 125 °C, now 0.490), 0.549
+four-path, 0.632 unhardened (ff / 1.2 V / 125 °C, the one CI point that fails); strike row
+0.862 V at ss / 1.08 V / −55 °C (τ_f = 50 ps at the start of the evaluation, the worst of the
+26 strikes; limit 0.81 V); decision delay at ss / 1.08 V / −55 °C 1.55 ns (1.32 ns before): the
+outputs are released only once both drains are below the NMOS threshold.  The issue's estimate
+(130–136 fJ, 0.46–0.49 mV) was made before the output resets needed halves on both drains and
+before the strike row's sizes; the noise came out at or below it, the energy 23–29 fJ above it.
+
+**The merged-tails fault.**  On the extracted two-path netlist (VT1 renamed VT0) at
+ss / 1.08 V / −55 °C the struck output falls to 0.26 V (τ_f = 50 ps, td 200 ps) and 0.16 V
+(τ_f = 100 ps, td 100 ps): caught, in CI.  On the schematic, with these sizes, it passes at all
+45 grid points, swept over the 13 strike times at both τ_f (lowest 1.078 V, ff / 1.08 V / 125 °C):
+without the drains' wiring one merged tail still pulls them far enough.  The design is not
+weakened to catch it; the schematic's fault is on `spec/unmet.yaml` as not caught.

@@ -50,9 +50,13 @@ with the drains in a common-centroid, mirror-swap order (`drain_order`); `latch_
 side of the latch PMOS stack in one PCell (input device and cross-coupled device sharing the
 internal node X).
 
-The drain-gated devices come in images: the output resets MN12 (gate DIM) and MN13 (DIP), the
-equaliser halves MN14 (DIM) and MN14B (DIP), and the two halves of every tail reset, MN5R_k (DIM)
-and MN5R_kB (DIP).  The one path of the unhardened variant is its own image and is drawn as two
+The drain-gated devices come in images: the output-reset halves MN12 (OUTP, gate DIM) and MN13
+(OUTM, gate DIP), MN13B (OUTM, gate DIM) and MN12B (OUTP, gate DIP), the equaliser halves MN14
+(DIM) and MN14B (DIP), and the two halves of every tail reset, MN5R_k (DIM) and MN5R_kB (DIP).
+The kit's PCell draws no contacts on a source/drain strip at widths between 0.15 and 0.3 um that
+are an odd multiple of 5 nm (0.225 um: both terminals open, which DRC does not see and LVS does);
+the unit adds a contact column there (`Unit._strip_contacts`, tested at 0.15, 0.225, 0.375 and
+1 um).  The one path of the unhardened variant is its own image and is drawn as two
 halves; its netlist already holds the reset as two halves (MN5R_0, MN5R_0B), which the lower and
 upper half of the layout draw, and LVS and the extracted-device check add the other parallel
 halves (pair, switch, capacitor) back into W.
@@ -76,10 +80,21 @@ image of the lower half:
   (shared source), MP6+MP8, MP7+MP9 (the two latch halves side by side at the middle, so that XP
   and XM stay short).
 - latchN (p-tap ring) is the only self-image row, centred on O and point symmetric in itself:
-  `MN12 MN14 dummy MN10/MN11 dummy' MN14B' MN13'` -- the latch NMOS pair interdigitated with
-  dummies, the output resets and the equaliser halves, the DIM-gated devices on the left and their
-  DIP-gated images on the right (MN12 and MN14 exchanged measured about 1.5 fJ more and more
-  capacitance on XP).
+  `MN12+MN13B  MN14  MN10/MN11  MN14B'  (MN13+MN12B)'` (primed: rotated).  The latch NMOS pair is
+  interdigitated in the middle with the equaliser halves beside it; the output resets, four
+  one-finger halves, stand at the row's ends where the pair's dummies stood (with the extra halves
+  the row would otherwise be about 2 um wider, and it sets the block's width).  They are paired by
+  gate, not by output: MN12 (OUTP) and MN13B (OUTM), both gated by DIM, share their VSS source in
+  one PCell (OUTP VSS OUTM, one gate bar), and its image MN13 + MN12B is gated by DIP, so each
+  drain reaches only its own end of the row.  Paired by output instead (OUTP's two halves in one
+  PCell, the two gates contacted apart), both drains had to cross the row: two-path, extracted,
+  16 cluster orders each, 160-165 fJ at ff/1.32 V/125 C against 154-158 fJ.  A third form, OUTP's
+  pair of halves in a p-tap ring of its own beside the latch PMOS row (every net of the unit in
+  the row beside it), measured 161.8-175.5 fJ over 16 orders, and at 9 of them the extracted two-path
+  comparator did not decide 1 mV within the evaluation at ss/1.08 V/-55 C.  With the reset units
+  next to the pair and the equaliser at the ends the energy was 3-4 fJ lower, but XP/XM took
+  6-6.6 fF instead of 4.4-5.4 fF and the extracted two-path comparator did not decide 1 mV at
+  ss/1.08 V/-55 C at 13 of 16 cluster orders (it did at every one in the kept order).
 - Spacings: units by their per-layer extents (Activ 0.21, poly 0.18, Metal1 0.18, Via1 columns one
   Metal2 pitch); NMOS to PMOS group 0.56 (NWell 0.31 around the n-tap + NW.f 0.24); the two paths
   of a four-path row `gap()` apart, which includes the declared separation, joined by two p-tap
@@ -141,14 +156,18 @@ shapes continue each other or keep the space) and against its own image.
   connectivity check passes.  Four-path, plain order: cost 66.4 -> 52.1, extracted energy
   167.2 -> 153.8 fJ at ff/1.32 V/-55 C (two-path 46.4 -> 45.0, unhardened 52.3 -> 50.2).
 - Cluster orders: the outcome depends strongly on the order (four-path, 200 greedy orders: cost
-  57 to 105, 157 to 227 fJ).  Two orders are routed (the plain one and reshuffle 7, the best of
-  the first 200 after the improvement pass) and the cheaper is kept; the plain order alone failed
-  to route the four-path block after the latch reset sizes changed.  For the drain-gated circuit
-  the orders are 1 and 2, the best pair of 16 orders per variant.  Cost: a layout build takes
-  30-60 s instead of 8-12 s.  Two things that did not help, measured: per-path clock inverters
-  for the tail resets (the router's cost with the tail resets' CLKB terminals removed fell only
-  from 52.1 to 50.0: CLKB's cost is in the latch rows), and moving the tail resets next to the
-  tail switches (159-168 fJ, worse).
+  57 to 105, 157 to 227 fJ; the router's cost tracks the extracted energy with r = 0.8-0.9, about
+  1 fJ per unit of cost at ff/1.32 V/125 C, two-path).  Three orders are routed, each with its
+  rip-up-and-reroute pass, and the cheapest is kept: 7, 27 and 33 (`ROUTE_SEEDS`).  They were
+  chosen on the layout with the four output-reset halves before the equaliser was lengthened: the
+  costs of the first 64 orders were 35.6-46 (two-path; orders 19, 25 and 50 do not route it),
+  42.9-63 (four-path) and 44.7-55 (unhardened); of the cheapest six to eight per variant,
+  extracted, order 7 gave the two-path its least energy at ff/1.32 V/125 C, order 27 the four-path
+  and order 33 the unhardened one (spreads of 3.5, 3.2 and 4.0 fJ), and each is the cheapest of
+  the three for its own variant.  The sweep was not re-run for the present sizes.  A layout build
+  takes 15-40 s.  Two things that did not help the earlier circuit, measured: per-path clock
+  inverters for the tail resets (the router's cost fell only from 52.1 to 50.0), and moving the
+  tail resets next to the tail switches (159-168 fJ, worse).
 - Pins: CLK, INP, OUTP, VDD, VSS reach the left edge (Metal3 text on 30/25, pin box 30/2 on the
   edge); INN and OUTM, their images, the right edge (the self-image nets reach both edges, labelled
   on the left).  VS<k>/VT<k>, DIP, DIM, XP, XM carry labels (the benches probe them; the
@@ -156,52 +175,63 @@ shapes continue each other or keep the space) and against its own image.
 
 ## Measured (Magic extraction, kit DRC, kit LVS; energy bench at 1 mV)
 
-Sizes of `kusplit/circuit/sizing.py` with M5 = 1 um / 0.3 um in all (docs/hand-analysis.md
-section 9); full post-layout grid in docs/check-report.md.
+The drain-gated circuit (comparator redesign I), sizes of `kusplit/circuit/sizing.py` at commit
+179590d; made by `kusplit signoff --build B` and `kusplit bench --post-layout --noise-every-variant
+--build B` (the post-layout CI form with transient noise for every variant), and
+`python -m kusplit.sim.energysplit --post-layout --build B`.
 
-| variant | W x H (um) = area (um^2) | trunks / ties | router | E ff/1.32 V/125 C / ff/1.32 V/-55 C / tt (fJ) | trip point (mV) | C of DIM / XP / OUTP / INP / CLKB, either side (fF) | path separations (um) | DRC | LVS |
-|---|---|---|---|---|---|---|---|---|---|
-| unhardened | 15.76 x 24.75 = **390.1** | 49 / 40 | 14.6 s | 158.5 / 143.2 / 117.4 | +0.002 | 9.99 / 5.62 / 6.04 / 8.64 / 12.87 | - | 0 | match |
-| two | 15.76 x 24.75 = **390.1** | 49 / 36 | 14.1 s | 151.5 / 138.0 / 112.9 | -0.002 .. +0.002 | 9.51 / 5.00 / 5.71 / 7.47 / 11.09 | 0-1 12.98 | 0 | match |
-| four | 15.76 x 25.15 = **396.4** | 73 / 56 | 10.7 s | 169.1 / 154.7 / 126.9 | -0.002 .. +0.002 | 12.05 / 5.23 / 6.45 / 9.84 / 13.60 | 0-1 2.02, 0-2 12.98, 0-3 13.99, 1-2 13.99, 1-3 12.98, 2-3 2.02 | 0 | match |
+| variant | W x H (um) = area (um^2) | trunks / ties | router | C of DIM / XP / OUTP / INP / CLK, either side (fF) | path separations (um) | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| unhardened | 12.28 x 27.65 = **339.5** | 46 / 38 | 13.7 s | 11.59 / 5.56 / 6.60 / 7.09 / 13.79 | - | 0 | match |
+| two | 12.28 x 31.74 = **389.8** | 44 / 32 | 13.2 s | 10.71 / 4.91 / 6.68 / 6.58 / 9.21 | 0-1 12.98 | 0 | match |
+| four | 12.39 x 30.99 = **384.0** | 64 / 48 | 20.9 s | 15.82 / 5.10 / 6.40 / 12.98 / 12.42 | 0-1 2.26, 0-2 12.98, 0-3 13.47, 1-2 13.47, 1-3 12.98, 2-3 2.26 | 0 | match |
 
-With the longer tail switches (0.25 um / 0.3 um per four-path slice) the four-path router took
-another route: two more trunks, 0.4 um taller (390.1 -> 396.4 um^2), DIM/DIP 11.05 -> 12.05 fF
-and INP/INN 12.13 -> 9.84 fF, and its energy at ff/1.32 V/125 C rose from 166.1 to 169.1 fJ
-while the two-path fell from 154.5 to 151.5 and the unhardened from 162.3 to 158.5 fJ (same
-layouts but for M5).  Before M5 changed (2 um / 0.13 um): 390.1 um^2 for every variant, energy at
-ff/1.32 V/-55 C 145.8 / 139.6 / 150.4 fJ.
+Before (3d459ed, clocked resets with a clock inverter): 390.1 / 390.1 / 396.4 um^2; C of DIM /
+XP / OUTP / INP 9.99 / 5.62 / 6.04 / 8.64 fF (unhardened), 9.51 / 5.00 / 5.71 / 7.47 (two),
+12.05 / 5.23 / 6.45 / 9.84 (four), and CLKB 11-14 fF, a net that is gone.  Every noise-free trip
+point is 0 +- 0.002 mV at the four points measured, before and after.
 
-The latch NMOS row sets the width of all three variants, the rows of paths and latch PMOS their
-height, so the bounding boxes of the unhardened and two-path variants are equal (the smaller
-latch resets made the row 0.1 um wider: 387.6 -> 390.1 um^2); the four-path's bounding box is
-0.2 um longer at each end (-0.23 .. 24.92 um against -0.03 .. 24.72 um).  Router: two cluster orders, each with its rip-up-and-reroute pass.
-Before the point-symmetric layout (the same benches): area 276 / 388 / 391 um^2, energy at ff/1.32 V/-55 C 171 / 165 / 174 fJ with trip
-points of +0.9 / -0.8 / +1.3 mV (so the 1 mV input sat between 0.1 and 1.9 mV beyond the trip
-point; the energy rises by 15-20 fJ towards the trip point), struck two-path output 0.22 V at
-ss/1.08 V/-55 C.
+Post-layout CI corners, before (3d459ed, the same command on its build) and after:
 
-**Open: energy** (the figures of this paragraph are before the M5 change; the present ones are in
-the table above and on spec/unmet.yaml).  After the router's rip-up-and-reroute pass and the smaller latch resets
-(MLR 0.5 -> 0.3 um, MLEQ 0.5 -> 0.4 um; docs/hand-analysis.md section 7) the graded energy (1 mV
-input, 1 mV beyond the trip point) at ff/1.32 V/-55 C is 145.8 fJ (unhardened, was 151.0),
-139.6 fJ (two-path, was 146.0) and 150.4 fJ (four-path, was 167.2).  But the energy is highest at
-**ff/1.32 V/125 C**, which the post-layout CI form did not run until now (the schematic full grid
-has its worst energy there too): **154.5 fJ (two), 162.3 fJ (unhardened), 166.1 fJ (four)**
-against 150 fJ, so the energy row fails after extraction for every variant, the signed-off
-two-path comparator by 4.5 fJ (3 %).  It is not leakage (the static supply current there is
-0.08-0.18 uA, under 1 fJ per cycle); the schematic rises alike from -55 to 125 C (72 -> 82 fJ,
-two-path).  The CI corners now include ff/1.32 V/125 C.  The schematic takes 75-87 fJ there;
-the layout adds 55-75 fJ.  The router's estimate splits the four-path wiring cost as CLKB 26 %
-(its own capacitance and its coupling to XP/XM and OUTP/OUTM in the latch rows), the drains
-19 %, the outputs 17 %, XP/XM 14 %, CLK 10 %.  Tried and measured, not kept: latch input PMOS
-1 um (-5 fJ, but the struck two-path output at ss/1.08 V/-55 C fell to 0.59 V), latch
-cross-coupled PMOS 0.6 um (-2.5 fJ, struck output 0.86 V: too little margin), drain resets
-0.6 um (-1.6 fJ on a fixed layout, but the routing it led to cost more), 0.25 um latch PMOS
-fingers (worse routing, 176 fJ), per-path clock inverters for the tail resets (see Routing).
-What is left: a router that optimises globally (the spread over cluster orders shows that
-better routings exist) and a latch row that puts CLKB's devices (clock inverter, output resets,
-equaliser) next to each other.
+| variant | energy (fJ): tt/1.2 V/27 C / ss/1.08 V/125 C / ff/1.32 V/-55 C / ss/1.08 V/-55 C / ff/1.32 V/125 C |
+|---|---|
+| unhardened, before | 117.4 / 95.6 / 143.2 / 87.2 / 158.5 |
+| unhardened, after | 117.5 / 95.8 / 144.5 / 86.6 / **165.4** |
+| two, before | 112.9 / 91.6 / 138.0 / 84.6 / 151.5 |
+| two, after | 112.6 / 91.4 / 139.1 / 82.6 / **159.0** |
+| four, before | 126.9 / 103.2 / 154.7 / 95.4 / 169.1 |
+| four, after | 121.2 / 98.2 / 150.0 / 89.2 / **171.2** |
+
+| variant | noise (mV) [95 % interval], 320 decisions: tt/1.2 V/27 C / ss/1.08 V/125 C / tt/1.32 V/125 C / ff/1.2 V/125 C |
+|---|---|
+| unhardened, before | 0.383 [0.333, 0.444] / 0.491 [0.428, 0.571] / 0.509 [0.444, 0.591] / 0.659 [0.572, 0.768] |
+| unhardened, after | 0.291 [0.253, 0.337] / 0.434 [0.377, 0.507] / 0.403 [0.351, 0.468] / **0.541 [0.469, 0.632]** |
+| two, before | 0.393 [0.343, 0.456] / 0.475 [0.412, 0.554] / 0.499 [0.434, 0.578] / 0.580 [0.503, 0.674] |
+| two, after | 0.378 [0.328, 0.440] / 0.401 [0.349, 0.466] / 0.481 [0.419, 0.560] / 0.422 [0.368, 0.490] |
+| four, before | 0.366 [0.318, 0.426] / 0.385 [0.333, 0.451] / 0.477 [0.414, 0.555] / 0.519 [0.452, 0.604] |
+| four, after | 0.291 [0.253, 0.339] / 0.438 [0.380, 0.514] / 0.456 [0.393, 0.536] / 0.470 [0.407, 0.549] |
+
+| variant | offset, 10 seeds at tt (mV rms) | decision delay ss/1.08 V/-55 C / tt (ps) | highest clock deciding 1 mV, tt (GHz) | struck output, ss/1.08 V/-55 C, start, tau_f 100 ps (V) |
+|---|---|---|---|---|
+| unhardened, before | 6.38 | 1360 / 671 | 0.709 | -0.101 |
+| unhardened, after | 3.21 | 1535 / 706 | 0.684 | 0.851 |
+| two, before | 6.34 | 1316 / 642 | 0.736 | 0.960 |
+| two, after | 6.27 | 1551 / 697 | 0.693 | 0.907 |
+| four, before | 3.89 | 1400 / 714 | 0.670 | 1.069 |
+| four, after | 2.62 | 1571 / 727 | 0.666 | 1.063 |
+
+Strike row (two-path, the lowest winning output over tau_f 50 and 100 ps and 13 strike times
+0-600 ps at ss/1.08 V/-55 C, the start elsewhere; limit 0.75 VDD = 0.81 V there): **0.862 V**
+(tau_f 50 ps at the start; 0.907 V at tau_f 100 ps), every other CI point at the rail.  Before:
+0.895 V at tau_f 50 ps and 0.959 V at tau_f 100 ps at the start (measured on 3d459ed when this redesign was planned; the
+sweep did not exist).  Offset, 40 seeds at tt, extracted: 3.68 / 5.05 / 4.38 mV rms
+(unhardened / two / four; 5.12 mV two-path before).  The energy row fails after extraction for
+every variant, by more than before (docs/hand-analysis.md section 10 says where it went); the
+noise row now holds at every CI point of the two- and four-path variants, and fails for the
+unhardened one at ff/1.2 V/125 C (upper bound 0.632 mV): both on `spec/unmet.yaml`.  The
+decision at ss/1.08 V/-55 C is 0.2 ns slower: the outputs are held until both drains are below
+the NMOS threshold.  The full post-layout grid of these layouts has not been run (the sign-off
+issue's).
 
 ## Floorplans tried for the sign-off redesign (issue 11), measured and not kept
 
