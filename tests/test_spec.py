@@ -76,34 +76,23 @@ def test_unmet_list_is_one_list_of_graded_rows(tmp_path):
             spec.unmet(f)
 
 
-def test_unmet_list_holds_planted_faults(tmp_path):
-    """A planted fault the checks do not catch is on the same list, by its id; an entry names a
-    row or a fault (not both), an unknown fault is refused, and none appears twice."""
+@pytest.mark.parametrize("kind,eid,listed,other", [
+    ("fault", "mn1_finger", spec.is_unmet_fault, "{row: offset, netlist: schematic}"),
+    ("check", "memory_x_extracted", spec.is_unmet_check, "{fault: mn1_finger}")])
+def test_unmet_list_holds_planted_faults_and_failing_checks(tmp_path, kind, eid, listed, other):
+    """A planted fault the checks do not catch, or a check of the project's own that fails (the
+    extracted latch nodes' reset residue), is on the same list by its id; an entry names one
+    kind (not two), an unknown id or one without its figure is refused, and none appears twice."""
     f = tmp_path / "u.yaml"
-    f.write_text("unmet:\n  - {fault: mn1_finger, measured: 8 mV}\n")
-    assert spec.is_unmet_fault("mn1_finger", f) and not spec.is_unmet_fault("mn1_half", f)
-    assert "mn1_finger" in spec.unmet_table(f)
-    for bad in ("unmet:\n  - {fault: nokit, measured: x}\n",
-                "unmet:\n  - {fault: mn1_finger}\n",
-                "unmet:\n  - {fault: mn1_finger, row: offset, netlist: schematic, measured: x}\n",
-                "unmet:\n  - {fault: mn1_finger, measured: x}\n  - {fault: mn1_finger, measured: y}\n"):
-        f.write_text(bad)
-        with pytest.raises(spec.SpecError):
-            spec.unmet(f)
-
-
-def test_unmet_list_holds_failing_checks(tmp_path):
-    """A check of the project's own that fails (the extracted latch nodes' reset residue) is on
-    the same list by its id; an unknown check, one without its figure, one that also names a
-    fault, and a repeated one are refused."""
-    f = tmp_path / "u.yaml"
-    f.write_text("unmet:\n  - {check: memory_x_extracted, measured: 4.9 mV}\n")
-    assert spec.is_unmet_check("memory_x_extracted", f) and not spec.is_unmet_fault("memory_x_extracted", f)
-    assert "memory_x_extracted" in spec.unmet_table(f)
-    for bad in ("unmet:\n  - {check: nokit, measured: x}\n",
-                "unmet:\n  - {check: memory_x_extracted}\n",
-                "unmet:\n  - {check: memory_x_extracted, fault: mn1_finger, measured: x}\n",
-                "unmet:\n  - {check: memory_x_extracted, measured: x}\n  - {check: memory_x_extracted, measured: y}\n"):
+    f.write_text(f"unmet:\n  - {{{kind}: {eid}, measured: 8 mV}}\n")
+    assert listed(eid, f) and not listed("mn1_half", f) and not spec.is_unmet("offset", "schematic", f)
+    assert (spec.is_unmet_fault if kind == "check" else spec.is_unmet_check)(eid, f) is False
+    assert eid in spec.unmet_table(f)
+    two = other.strip("{}")
+    for bad in (f"unmet:\n  - {{{kind}: nokit, measured: x}}\n",
+                f"unmet:\n  - {{{kind}: {eid}}}\n",
+                f"unmet:\n  - {{{kind}: {eid}, {two}, measured: x}}\n",
+                f"unmet:\n  - {{{kind}: {eid}, measured: x}}\n  - {{{kind}: {eid}, measured: y}}\n"):
         f.write_text(bad)
         with pytest.raises(spec.SpecError):
             spec.unmet(f)
