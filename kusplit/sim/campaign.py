@@ -90,27 +90,25 @@ FORMS = {
                   noise_all=(TYPICAL,), xcheck={("two", HOT)}, trnoise=False,
                   noise_extra=0, mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10,
                   fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=SHORT),
-    # post-layout CI form: the short corners; transient noise only for the graded two-path
-    # variant; no negative strikes (compared, not graded: the schematic run reports them); the
-    # merged-tails fault on the extracted netlist at the sweep point only
+    # post-layout CI form: the short corners; transient noise for the graded two-path variant
+    # and the unhardened variant's failing point; no negative strikes (compared, not graded: the
+    # schematic run reports them); the merged-tails fault on the extracted netlist at the sweep
+    # point only
     "post": dict(points=SHORT, noise={"two": (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST),
                                       "unhardened": (POST_NOISE_WORST,)}, noise_all=(),
                  xcheck={("two", HOT)}, pre=False, trnoise=False, noise_extra=0,
                  mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
                  fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
                  fault_window=True),
-    # the post-layout CI form with its transient-noise points run for every variant (the
-    # redesign's before/after table in docs/layout.md; not run in CI)
-    "post-all": dict(points=SHORT, noise={v: (TYPICAL, SHORT[1], HOT, POST_NOISE_WORST) for v in nl.VARIANTS},
-                     noise_all=(), xcheck={("two", HOT)}, trnoise=False, noise_extra=0,
-                     mc_points=(TYPICAL,), mc_seeds=10, fault_seeds=10, neg_strikes=False,
-                     fmax_points=(TYPICAL,), strike_sweep=(STRIKE_WORST,), fault_strike=(STRIKE_WORST,),
-                     fault_window=True),
     "full": dict(points=GRID, noise={v: SHORT[:3] + HOT_CORNERS for v in nl.VARIANTS},
                  noise_all=(), xcheck={(v, HOT) for v in nl.VARIANTS}, trnoise=True,
                  noise_extra=4, mc_points=SHORT[:3], mc_seeds=40, fault_seeds=10,
                  fmax_points=(TYPICAL,), strike_sweep=GRID, fault_strike=GRID),
 }
+# the post-layout CI form with the two-path's transient-noise points run for every variant and
+# both noise cross-checks (the redesign's before/after table in docs/layout.md; not run in CI)
+FORMS["post-all"] = {**FORMS["post"], "pre": True,
+                     "noise": {v: FORMS["post"]["noise"]["two"] for v in nl.VARIANTS}}
 RESULTS = Path("build") / "bench"
 
 
