@@ -27,7 +27,7 @@ unmet:
     since: "input pair 8 um in 1 um fingers (comparator redesign I)"
     owner: "Honest gates I (planted faults as patches)"
   - fault: merged
-    measured: "not caught on the schematic: the two-path comparator with its tail nodes merged keeps its struck output at 1.079 V or more at ss/1.08 V/-55 C over the 26 strikes of the sweep (tau_f 50 and 100 ps, 0-600 ps) and at the rail at the other CI points (limit 0.81 V there); swept at all 45 grid points it fails at none (lowest 1.078 V, ff/1.08 V/125 C, td 150 ps, tau_f 50 ps). The schematic has no drain wiring: with the sizes the extracted layout needs for the strike row (tail capacitor 14 um, tail resets 1.8 um, equaliser L 0.26 um) one merged tail still pulls the drains far enough. The same fault on the extracted netlist (merged_extracted) is caught: 0.16 V at td 100 ps, tau_f 100 ps (CI's post-layout form). The design is not weakened to catch it"
+    measured: "not caught on the schematic: the two-path comparator with its tail nodes merged keeps its struck output at 1.079 V or more at ss/1.08 V/-55 C over the 26 strikes of the sweep (tau_f 50 and 100 ps, 0-600 ps) and at the rail at the other CI points (limit 0.81 V there); swept at all 45 grid points it fails at none (lowest 1.078 V, ff/1.08 V/125 C, td 150 ps, tau_f 50 ps). The schematic has no drain wiring: with the sizes the extracted layout needs for the strike row (tail capacitor 14 um, tail resets 1.8 um, equaliser L 0.26 um) one merged tail still pulls the drains far enough. The same fault on the extracted netlist (merged_extracted) is caught: it fails at 3 of the 45 points (ss/1.08 V/-55 C at 12 of 26 strikes, lowest 0.112 V at td 150 ps, tau_f 50 ps; ss/1.2 V/-55 C; ss/1.08 V/27 C), and in CI's post-layout form at ss/1.08 V/-55 C (0.16 V at td 100 ps, tau_f 100 ps). The design is not weakened to catch it"
     since: "comparator redesign I"
     owner: "Honest gates I (planted faults as patches)"
   - check: memory_x_extracted

@@ -105,7 +105,8 @@ Schematic, CI corners: energy 93.1 fJ (two-path) at ff/1.32 V/125 °C, offset (1
 worst, strike 1.08 V — PASS; **noise FAILS for the two-path variant at ss/1.08 V/125 °C
 (0.633 mV [0.548, 0.743]) and tt/1.32 V/125 °C (0.627 [0.544, 0.730])**: the schematic has no
 wiring capacitance on the drains and outputs, so it is noisier than the layout.  The planted
-merged-tails fault is caught on the extracted netlist (0.16 V) but not on the schematic, where
+merged-tails fault is caught on the extracted netlist (at 3 of the 45 grid points when swept over
+the strike times, 0.11 V lowest; 0.16 V in CI) but not on the schematic, where
 one merged tail with these sizes still decides at every one of the 45 grid points.
 
 Also on the list: the one-finger fault of the input device (a systematic offset under the 10 mV

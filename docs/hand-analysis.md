@@ -514,9 +514,13 @@ outputs are released only once both drains are below the NMOS threshold.  The is
 (130–136 fJ, 0.46–0.49 mV) was made before the output resets needed halves on both drains and
 before the strike row's sizes; the noise came out at or below it, the energy 23–29 fJ above it.
 
-**The merged-tails fault.**  On the extracted two-path netlist (VT1 renamed VT0) at
-ss / 1.08 V / −55 °C the struck output falls to 0.26 V (τ_f = 50 ps, td 200 ps) and 0.16 V
-(τ_f = 100 ps, td 100 ps): caught, in CI.  On the schematic, with these sizes, it passes at all
+**The merged-tails fault.**  On the extracted two-path netlist (VT1 renamed VT0), swept over
+the 13 strike times at both τ_f at all 45 grid points, it fails the strike row at 3 of them:
+ss / 1.08 V / −55 °C at 12 of the 26 strikes (td 50–300 ps at τ_f = 50 ps, 0–250 ps at 100 ps;
+lowest 0.112 V at td 150 ps, τ_f = 50 ps; at the start only with τ_f = 100 ps, 0.674 V),
+ss / 1.2 V / −55 °C at 4 (td 100–200 ps; lowest 0.651 V against 0.90 V) and ss / 1.08 V / 27 °C at
+one (td 150 ps, τ_f = 50 ps, 0.768 V against 0.81 V).  CI strikes it at ss / 1.08 V / −55 °C at
+td 0, 100 and 200 ps (0.31 and 0.26 V at τ_f = 50 ps, 0.16 V at 100 ps): caught.  On the schematic, with these sizes, it passes at all
 45 grid points, swept over the 13 strike times at both τ_f (lowest 1.078 V, ff / 1.08 V / 125 °C):
 without the drains' wiring one merged tail still pulls them far enough.  The design is not
 weakened to catch it; the schematic's fault is on `spec/unmet.yaml` as not caught.
