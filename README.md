@@ -44,13 +44,16 @@ kusplit drc|lvs --variant V       # one sign-off step on a built layout
 kusplit bench [--full]            # decisions, then energy, noise, offset MC, strikes, decision
                                   # delay over corners; the highest clock at typical
 kusplit bench --post-layout       # the same benches on the extracted layouts
+kusplit bench --post-layout --noise-every-variant
+                                  # with transient noise at the same points for every variant
 kusplit check [--post-layout]     # every measured figure against the frozen table
 kusplit datasheet                 # docs/datasheet-<variant>.md with plots
 kusplit all                       # the main job (what `make` runs): all of the above, short form
 ```
 
-`python -m kusplit.signoff.separation GDS --sep 2.0` is the layout rule script on its own, and
-`python -m kusplit.circuit.handcalc` recomputes the hand analysis from the kit's device parameters.
+`python -m kusplit.signoff.separation GDS --sep 2.0` is the layout rule script on its own,
+`python -m kusplit.circuit.handcalc` recomputes the hand analysis from the kit's device parameters,
+and `python -m kusplit.sim.energysplit [--post-layout]` splits the energy by device group.
 
 ## Extraction: Magic
 
