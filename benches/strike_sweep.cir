@@ -32,7 +32,7 @@
 * The run ends 100 ps after the evaluation (7.05 ns): a strike at td <= 600 ps
 * with tau_f <= 100 ps has then given all but exp(-14.75) of its charge; a
 * later or slower one would not integrate back to qset and fails the check.
-* To rerun by hand: ngspice -b strike_sweep.cir in the run folder (kit
+* To rerun outside kusplit: ngspice -b strike_sweep.cir in the run folder (kit
 * .spiceinit beside it, PDK_ROOT and PDK exported).
 * Clock: 250 MHz, rising edges start at 0.95 ns + k*4 ns.  Loads: 3 fF.
 * bench defaults; corner.inc (written by Python) comes after and overrides them

@@ -1,6 +1,6 @@
 # Frozen specification table of the kusplit comparator.
 #
-# brief:  the figure exactly as written in ../shared/refs/brief.md (never edited)
+# brief:  the figure exactly as written in the customer's brief for kusplit (never edited)
 # frozen: the limit we hold, confirmed or revised once from docs/hand-analysis.md
 # A row of the brief is never removed.  A frozen limit changes only with a written
 # engineering reason (hand analysis, physics), never to make a check pass.

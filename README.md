@@ -1,8 +1,9 @@
 # kusplit
 
 A single-event-transient (SET) tolerant **dynamic-bias latch-type comparator** on the open IHP SG13G2
-kit, in three variants: unhardened, two-path and four-path. The customer's brief is
-`../shared/refs/brief.md`; the seed paper is listed in `../shared/refs/INDEX.md`.
+kit, in three variants: unhardened, two-path and four-path. The customer's brief for kusplit and
+the seed paper (A. Ash and J. Hu, "A Single-Event Transient (SET) Tolerant Dynamic Bias Comparator
+in 65-nm CMOS") are the project's reference documents, kept beside the repository.
 
 ## Set-up on a fresh machine
 

@@ -129,7 +129,7 @@ The shared-source split behaves exactly like the unhardened comparator; it is ke
 With one of two slices struck, the drain drop must still exceed the latch PMOS turn-on plus margin,
 about 0.6 V at ss / −55 °C where the turn-on is 0.49–0.51 V. The drop the surviving half can take is
 `(C_tail/2)·V_s,f/(2Cp)`, and `V_s,f` is smallest exactly there (0.26 V), so
-`C_tail ≥ 2·2Cp·0.6 V/0.26 V ≈ 85 fF` by hand. The sweep (two-path, 1 mV, strike, 20 corners) failed
+`C_tail ≥ 2·2Cp·0.6 V/0.26 V ≈ 85 fF` from this analysis. The sweep (two-path, 1 mV, strike, 20 corners) failed
 at 4 µm × 2 µm (≈100 fF: output 0.13 V at ss / 1.08 V / −55 °C), passed at 6 µm and is kept at
 **8 µm × 2 µm (≈200 fF)** for margin — about 2.4× the hand bound, because the current decays
 exponentially near `V_s,f` and the latch needs time after it turns on.

@@ -38,7 +38,7 @@ shape is caught), `test_extracted_pairs_balanced` (0.5 %, 0.02 fF), and
 Every transistor is the kit's `SG13_dev` `nmos`/`pmos` PCell (sg13_lv_nmos / sg13_lv_pmos),
 instantiated through the pip `klayout` module with the kit's `sg13g2_pycell_lib` (read from
 `$PDK_ROOT`, never copied), converted to a static cell with a fixed name (`nmos_w4_l0p13_ng8`).
-Nothing else draws a device. Taps and guard rings are drawn by hand (p-tap: Activ + pSD,
+Nothing else draws a device. Taps and guard rings are drawn shape by shape in kusplit/layout (p-tap: Activ + pSD,
 n-tap: Activ in the NWell), because the ptap1/ntap1 PCells extract as devices in LVS.
 The tail capacitor MCT is an nmos PCell with S and D on VT<k> and gate on VDD, in fingers of the
 width the sizing table gives (3 um, L = 2 um).

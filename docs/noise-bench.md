@@ -52,7 +52,7 @@ from 4 ps).  `sigma^2 = sum over devices of integral S/2 h^2` needs no random nu
 the total by device; it is the cross-check of every transient figure it is computed for
 (within a factor 1.5).  Measured so far, transient over estimate: 0.91–1.05 with every device and
 0.90–1.05 with the input pair alone at tt/1.32 V/125 C (schematic and extracted, three variants,
-the full-form campaigns), 0.85–1.13 at four more points run by hand (ff/1.2 and ff/1.32 V/125 C,
+the full-form campaigns), 0.85–1.13 at four more points run outside the campaigns (ff/1.2 and ff/1.32 V/125 C,
 schematic unhardened; ff/1.2 and fs/1.2 V/125 C, extracted two-path), and 0.98 with 2 x 2560
 decisions (schematic two-path, tt/1.32 V/125 C).
 
